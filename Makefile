@@ -1,0 +1,36 @@
+# sundial-sar build
+
+PYTHON ?= python3
+CONFIG ?= signoff/adc.toml
+BENCH ?= converter
+CORNER ?= tt_27C_1v80
+
+CELLS := comparator sr_latch clock_gate bootstrap_switch dac_switch buffer_chain
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists cosim test sim check clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch scripts/netlist_leaf.py
+	$(PYTHON) scripts/netlist_leaf.py $< $@
+
+cosim: build/cosim/sar_cosim.so
+
+build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, no mismatch
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+check: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

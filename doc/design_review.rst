@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults that they could show. A second review
+of the plan added cases R1 to R3. The table keeps each failing case, its severity, the fix
+and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A ±1.5 V test tone clips, because top-plate sampling gives a range of ±1.5 V C/(C+Cp)
+       less the comparator offset. SNDR falls to 42 to 44 dB.
+     - serious
+     - The SNDR tone is -0.5 dBFS of the nominal range (1.416 V differential peak). Cp is held
+       to 2.5% of the array at cap low, the offset to 20 mV at 3 sigma.
+     - ``converter.gain_error_pct`` and ``offset_lsb`` at every corner. The SNDR unit test and
+       ``model_sndr`` come with the model, which is not built yet.
+   * - DR2
+     - The MSB bank cannot settle at the ss corners (1.57 pF at cap high, the return current
+       through the other banks' pull-ups).
+     - serious
+     - The whole settling loop stays under 670 ohm at cap high. The PMOS of each bank switch is
+       3 to 4 times its NMOS.
+     - ``cdac_settling`` (project row, at most 0.15 mV at both ss corners). Converter levels
+       next to codes 256, 512 and 768.
+   * - DR3
+     - Sampling restarts before the arrays return to VREF, so the top plates peak near 2 V and
+       the reference charge doubles.
+     - serious
+     - The arrays return to VREF at the edge of cycle 0 with SAMPLE low. SAMPLE rises at cycle 1.
+     - ``converter.top_plate_peak_v`` and ``vref_charge_pc`` with a level at 99% of full scale.
+   * - DR4
+     - The comparator noise figure has no operating point or bandwidth, and moves tenfold with
+       the stop frequency.
+     - serious
+     - The comparator is held in its integration phase and the input-referred density is
+       integrated over 1/(2 t_int), with t_int from a transient in the same deck.
+     - ``comparator_noise`` at every corner and common mode. Unit test of the integration on an
+       RC network. The transient S-curve check is not built yet.
+   * - DR5
+     - The bootstrapped switch puts more than VDD across its oxide for about 1 ns at turn-on.
+     - serious
+     - The boosted gate rises over about 5 ns through a current-limited path.
+     - ``sampler.stress_ratio`` (project row, at most 1.05 of the corner's VDD at every corner).
+   * - DR6
+     - Sampler leakage droop at ff_125C_1v98 was under-budgeted four to five times.
+     - serious
+     - Off-leakage at most 2 nA at ff_125C_1v98.
+     - ``sampler.droop_mv`` (project row, at most 0.15 mV at ff_125C_1v98). The model's droop
+       term comes with the model.
+   * - DR7
+     - The power budget had wrong lines (VREF, logic, latch devices).
+     - minor
+     - The budget was recomputed to 132 uW with 18 uW of margin.
+     - ``converter.analog_power_uw`` at typical. The logic's part needs the routed netlist,
+       which is not built yet.
+   * - DR8
+     - Comparator headroom at ss_n40C_1v62 and 0.75 V common mode is the tightest point.
+     - minor
+     - The input pair's n-well sits on its common source and the tail switch is wide.
+     - ``comparator_delay`` at ss_n40C_1v62 and 0.75 V.
+   * - DR9
+     - The drawn comparator needs its own locked limits, and the routed logic must exist before
+       the power bench.
+     - minor
+     - A configuration of kind analog for the drawn comparator. The flow runs in the build.
+     - Not built yet. Both stand on the pending list.
+   * - DR10
+     - A keep-out from ideal transitions means nothing once the gain is off.
+     - minor
+     - The levels avoid 0 V and sit just beside the major transitions.
+     - The converter bench's levels.
+   * - R1
+     - An undecided comparison can switch neither bank or both, giving a code 256 LSB wrong.
+     - serious
+     - Each decision is captured in one flop from Q alone. The bank bits and the data bit are
+       derived from that flop and a flag that the bit has been decided.
+     - The logic bench's late-deciding comparator case.
+   * - R2
+     - A level above code 768 hides slow settling of the P-side MSB bank.
+     - serious
+     - The level near 768 sits 1 to 4 LSB below the transition and the one near 256 above it,
+       so each side's MSB bank is tested in the direction in which slow settling flips the
+       decision.
+     - The converter bench's levels.
+   * - R3
+     - The noise bench leaves out the reset noise of the released nodes and the latch devices'
+       noise, which matter most at 0 V common mode.
+     - serious
+     - Both are added, divided by the integration gain measured in the same deck.
+     - ``comparator_noise`` prints the parts and their total.

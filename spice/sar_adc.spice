@@ -1,0 +1,26 @@
+* sar_adc: analog core of the 10-bit SAR ADC
+* Leaf cells (bootstrap_switch, comparator, sr_latch, clock_gate, and the
+* dac_switch and buffer_chain inside cdac) come from the xschem netlists.
+
+.subckt sar_adc VDD VSS VREF INP INN CLK SAMPLE COMPARE
++ DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
++ DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 Q QB
+
+* samplers
+xsample_p VDD VSS SAMPLE INP TOP_P bootstrap_switch
+xsample_n VDD VSS SAMPLE INN TOP_N bootstrap_switch
+
+* arrays
+xarray_p VDD VREF VSS TOP_P DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
+xarray_n VDD VREF VSS TOP_N DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 cdac
+
+* comparator and decision latch
+xgate VDD VSS CLK COMPARE COMP_CLK clock_gate
+xcomparator VDD VSS COMP_CLK TOP_P TOP_N OUT_P OUT_N comparator
+xlatch VDD VSS OUT_P OUT_N Q QB sr_latch
+
+* wiring from the gate to the comparator and from the comparator to the latch
+cwire_clk COMP_CLK VSS 5f
+cwire_outp OUT_P VSS 2f
+cwire_outn OUT_N VSS 2f
+.ends sar_adc

@@ -1,0 +1,1 @@
+"""sundial-sar: measurement and model code of the SAR ADC."""

@@ -1,0 +1,224 @@
+"""Converter bench: the analog core on transistors with the SAR logic in d_cosim.
+
+Runs from the project root under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF set), or by hand with --corner-less
+defaults for a typical run. Prints the figures as `name = value`.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sundial.linearity import CODES, LSB, line_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 31.25e-9
+FRAME = 16 * PERIOD
+
+# DC levels in LSB of the nominal full scale, in the order converted. They span
+# 90% of full scale and avoid 0 V. The ones at -253.5, 2.5 and 253 sit about
+# 2.5 LSB inside codes 256, 512 and 768 as the array's gain (C/(C+Cp), codes
+# 0.3% wide at typical) places them: above 256 and 512, below 768. So a slow
+# N-side MSB bank shows at 256 and a slow P-side one at 768.
+# The last is the 99% level for the top-plate peak and is not fitted.
+LEVELS_LSB = [-460.0, -253.5, -101.0, 2.5, 130.0, 253.0, 380.0, 460.0, 506.9]
+FITTED = 8
+
+# Bench timing
+RAMP = 50e-9
+RESET_RELEASE = 150e-9
+# The register leaves reset through two flops, so cycle 0 of the first frame is
+# the second clock edge after release (clock edges cross at 16.125 + 31.25 n ns).
+FIRST_FRAME = 16.125e-9 + 6 * PERIOD
+
+
+def frame_starts(first, count):
+    return first + FRAME * np.arange(count)
+
+
+def deck(header, netlist, folder, vdd, vref, first_frame):
+    """The converter deck: supplies, sources, the core and the logic."""
+    levels = np.array(LEVELS_LSB) * LSB
+    # Each level is applied during cycle 0 of its frame, after the arrays reset.
+    times, plus, minus = [0.0], [0.75], [0.75]
+    for start, level in zip(frame_starts(first_frame, len(levels)), levels):
+        edge = start + 3e-9
+        times += [edge, edge + 1e-9]
+        plus += [plus[-1], 0.75 + level / 2]
+        minus += [minus[-1], 0.75 - level / 2]
+    stop = first_frame + FRAME * (len(levels) + 1) + 20e-9
+
+    def pwl(values):
+        return " ".join(f"{t:.4e} {v:.6f}" for t, v in zip(times, values))
+
+    bits = " ".join(f"d{bit}" for bit in range(9, -1, -1))
+    return f"""* converter bench
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/cdac.spice"
+.include "{ROOT}/spice/sar_adc.spice"
+
+* supplies and reference
+vsupply vdd_src 0 pwl(0 0 {RAMP:.3e} {vdd})
+rsupply vdd_src vdd 1
+vreference vref_src 0 pwl(0 0 {RAMP:.3e} {vref})
+rreference vref_src vref 10
+
+* inputs, 200 ohm per side
+vin_p inp_src 0 pwl({pwl(plus)})
+vin_n inn_src 0 pwl({pwl(minus)})
+rin_p inp_src inp 200
+rin_n inn_src inn 200
+
+* bench clock, 50 ohm
+vclock clk_src 0 pulse(0 {vdd} {PERIOD / 2:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
+rclock clk_src clk 50
+
+* reset, released after the supply ramp
+vreset rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {vdd})
+rreset rst_src rst_n 50
+
+xadc vdd 0 vref inp inn clk sample compare
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q qb sar_adc
+
+{logic_lines()}
+
+.save v(xadc.top_p) v(xadc.top_n) v(valid) {' '.join(f'v({b})' for b in bits.split())} i(vsupply) i(vreference) v(inp) v(inn)
+.tran 0.1n {stop:.4e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata {folder}/converter.txt v(xadc.top_p) v(xadc.top_n) v(valid) {' '.join(f'v({b})' for b in bits.split())} i(vsupply) i(vreference)
+quit
+.endc
+.end
+"""
+
+
+def logic_lines():
+    """The SAR register in d_cosim, with its bridges to the analog core."""
+    outputs = "sample compare " + " ".join(f"dp{bit}" for bit in range(8, -1, -1)) + " " \
+        + " ".join(f"dn{bit}" for bit in range(8, -1, -1)) + " " + " ".join(f"d{bit}" for bit in range(9, -1, -1)) + " valid"
+    digital = " ".join(f"{name}_d" for name in outputs.split())
+    # Bridge delays are set on purpose: 50 ps in, 1 ns clock to output (the
+    # register at its slow corner), 0.2 ns output edges.
+    return f"""* SAR register
+.model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p)
+.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1f t_rise=200p t_fall=200p)
+.model sar_register d_cosim(simulation="{ROOT}/build/cosim/sar_cosim.so" delay=1n)
+ain [clk rst_n q qb] [clk_d rst_n_d q_d qb_d] to_logic
+alogic [clk_d rst_n_d q_d qb_d] [{digital}] sar_register
+aout [{digital}] [{outputs}] from_logic
+cwire_q q 0 5f
+cwire_qb qb 0 5f"""
+
+
+def read_table(path):
+    if not path.exists():
+        raise SystemExit(f"{path}: ngspice wrote no data")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SystemExit(f"{path}: unreadable line ({error})")
+    if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 100:
+        raise SystemExit(f"{path}: garbled table")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def codes_at(table, times, vdd):
+    """The code on data[9:0] at each time, from the bridge outputs."""
+    codes = []
+    for time in times:
+        index = np.searchsorted(table["time"], time)
+        if index >= table["time"].size:
+            raise SystemExit(f"the run ended before {time * 1e9:.1f} ns")
+        word = 0
+        for bit in range(9, -1, -1):
+            level = table[f"v(d{bit})"][index]
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise SystemExit(f"d{bit} is at {level:.2f} V at {time * 1e9:.1f} ns, neither 0 nor 1")
+            word = word * 2 + int(level > vdd / 2)
+        codes.append(word)
+    return np.array(codes)
+
+
+def average(table, name, start, stop):
+    time, value = table["time"], table[name]
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--first-frame", type=float, default=None, help="start of the first frame, in ns")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/converter"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
+    first = FIRST_FRAME if args.first_frame is None else args.first_frame * 1e-9
+
+    path = folder / "converter.sp"
+    path.write_text(deck(header, netlist, folder, vdd, vref, first))
+    log = folder / "converter.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
+    if done.returncode != 0 or trouble:
+        raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
+
+    table = read_table(folder / "converter.txt")
+    starts = frame_starts(first, len(LEVELS_LSB) + 1)
+    # Frame k's code is on data[9:0] from the start of frame k+1.
+    codes = codes_at(table, starts[1:] + 10e-9, vdd)
+    levels = np.array(LEVELS_LSB) * LSB
+    for level, code in zip(levels, codes):
+        print(f"level {level * 1e3:+9.3f} mV  code {code:4d}")
+    error, offset, gain = line_fit(levels[:FITTED], codes[:FITTED])
+
+    span = (starts[1], starts[-1])
+    supply = -average(table, "i(vsupply)", *span) * vdd
+    reference = -average(table, "i(vreference)", *span) * vref
+    conversions = len(LEVELS_LSB) - 1
+    charge = -average(table, "i(vreference)", *span) * (span[1] - span[0]) / conversions
+    # Top plates while the arrays return to VREF and the inputs are tracked
+    # (cycles 0 to 5), against the higher of the old and the new input. The
+    # first frame is left out: before it the top plates float while VREF ramps.
+    peak, excess = 0.0, -np.inf
+    for frame in range(1, len(LEVELS_LSB)):
+        window = (table["time"] >= starts[frame]) & (table["time"] < starts[frame] + 6 * PERIOD)
+        for side, sign in (("p", 1), ("n", -1)):
+            top = table[f"v(xadc.top_{side})"][window].max()
+            bound = 0.75 + max(sign * levels[frame - 1], sign * levels[frame]) / 2
+            peak, excess = max(peak, top), max(excess, top - bound)
+
+    print(f"line_error_lsb = {error:.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"gain_error_pct = {gain:.4f}")
+    print(f"analog_power_uw = {(supply + reference) * 1e6:.3f}")
+    print(f"supply_power_uw = {supply * 1e6:.3f}")
+    print(f"reference_power_uw = {reference * 1e6:.3f}")
+    print(f"top_plate_peak_v = {peak:.4f}")
+    print(f"top_plate_excess_mv = {excess * 1e3:.3f}")
+    print(f"vref_charge_pc = {charge * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    main()
