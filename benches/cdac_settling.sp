@@ -26,6 +26,10 @@ xsn vdd 0 sample inn topn bootstrap_switch
 xdacp vdd vref 0 topp msb 0 0 0 0 0 0 0 0 cdac
 xdacn vdd vref 0 topn 0 0 0 0 0 0 0 0 0 cdac
 
+* comparator on the top plates, in reset while the banks settle
+xcomparator vdd 0 0 topp topn outp outn comparator
+xlatch vdd 0 outp outn q qb sr_latch
+
 * MSB decision
 * The register edge of cycle 7 switches bank 8 of the P side. D8 follows 2 ns later with a
 * 0.2 ns edge, for the register's clock-to-output and the logic's output stage.
@@ -37,6 +41,7 @@ vref_fixture vref_fixture 0 {vref}
 vfixture_input input_fixture 0 0.75
 xarray_fixture vdd_fixture vref_fixture 0 top_fixture 0 0 0 0 0 0 0 0 0 cdac
 xsampler_fixture vdd_fixture 0 0 input_fixture top_fixture bootstrap_switch
+xcomparator_fixture vdd_fixture 0 0 top_fixture input_fixture outp_fixture outn_fixture comparator
 vtop_fixture top_fixture 0 dc 0.75 ac 1
 xunit unit_fixture 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 vunit unit_fixture 0 dc 0 ac 1

@@ -28,6 +28,10 @@ xsn vdd 0 sample inn topn bootstrap_switch
 xdacp vdd vref 0 topp dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cdac
 xdacn vdd vref 0 topn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
 
+* comparator on the top plates, held in reset
+xcomparator vdd 0 0 topp topn outp outn comparator
+xlatch vdd 0 outp outn q qb sr_latch
+
 * conversion steps
 * The higher side switches bank k at cycle 15-k of frames 1 and 3 (P) or 0 and 2 (N),
 * 2 ns after the register edge, and every bank returns to VREF at the next cycle 0.

@@ -65,8 +65,12 @@ and the test or run that now covers it.
    * - DR8
      - Comparator headroom at ss_n40C_1v62 and 0.75 V common mode is the tightest point.
      - minor
-     - The input pair's n-well sits on its common source and the tail switch is wide.
-     - ``comparator_delay`` at ss_n40C_1v62 and 0.75 V.
+     - The tail switch is wide (lvt, 16/0.35). The plan put the pair's n-well on its common
+       source. Runs of both showed that headroom does not bind (2.74 ns with the well on the
+       source, 2.85 ns with it at VDD, against 8 ns), while the well on the source lowered the
+       pair's threshold, so near 0 V common mode the pair left saturation sooner: worst noise
+       0.82 against 0.70 mV, and more offset shift across common mode. The well is at VDD.
+     - ``comparator_delay`` at ss_n40C_1v62 and 0.75 V (2.85 ns in the sign-off run).
    * - DR9
      - The drawn comparator needs its own locked limits, and the routed logic must exist before
        the power bench.
@@ -82,18 +86,20 @@ and the test or run that now covers it.
      - An undecided comparison can switch neither bank or both, giving a code 256 LSB wrong.
      - serious
      - Each decision is captured in one flop from Q alone. The bank bits and the data bit are
-       derived from that flop and a flag that the bit has been decided.
-     - The logic bench's late-deciding comparator case.
+       derived from that flop and a flag that the bit has been decided. QB is not sampled.
+     - ``sar_logic.failures``: 50 conversions with a comparator that resolves late, either way,
+       must give one of the two neighbouring codes.
    * - R2
      - A level above code 768 hides slow settling of the P-side MSB bank.
      - serious
-     - The level near 768 sits 1 to 4 LSB below the transition and the one near 256 above it,
-       so each side's MSB bank is tested in the direction in which slow settling flips the
-       decision.
-     - The converter bench's levels.
+     - The level near 768 sits 2 to 3 LSB below the transition and the one near 256 1 to 2 LSB
+       above it, so each side's MSB bank is tested in the direction in which slow settling flips
+       the second decision.
+     - The converter bench's levels (codes 765 and 258 at typical).
    * - R3
      - The noise bench leaves out the reset noise of the released nodes and the latch devices'
        noise, which matter most at 0 V common mode.
      - serious
-     - Both are added, divided by the integration gain measured in the same deck.
-     - ``comparator_noise`` prints the parts and their total.
+     - Both are added, divided by the integration gain measured in the same deck's transient.
+     - ``comparator_noise`` prints the parts (noise_pair_mv, noise_reset_mv, noise_latch_mv) and
+       their total, noise_mv.

@@ -21,12 +21,12 @@ PERIOD = 31.25e-9
 FRAME = 16 * PERIOD
 
 # DC levels in LSB of the nominal full scale, in the order converted. They span
-# 90% of full scale and avoid 0 V. The ones at -253.5, 2.5 and 253 sit about
-# 2.5 LSB inside codes 256, 512 and 768 as the array's gain (C/(C+Cp), codes
-# 0.3% wide at typical) places them: above 256 and 512, below 768. So a slow
-# N-side MSB bank shows at 256 and a slow P-side one at 768.
+# 90% of full scale and avoid 0 V. The ones at -252.5, 2.5 and 252.5 sit 1 to 3
+# LSB inside codes 256, 512 and 768 with the array's gain (codes 0.5 to 0.7%
+# wide, from Cp): above 256 and 512, below 768. So a slow N-side MSB bank shows
+# at 256 and a slow P-side one at 768, where it flips the second decision.
 # The last is the 99% level for the top-plate peak and is not fitted.
-LEVELS_LSB = [-460.0, -253.5, -101.0, 2.5, 130.0, 253.0, 380.0, 460.0, 506.9]
+LEVELS_LSB = [-460.0, -252.5, -101.0, 2.5, 130.0, 252.5, 380.0, 460.0, 506.9]
 FITTED = 8
 
 # Bench timing

@@ -1,3 +1,78 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them.
+Each note gives what failed, its cause and the fix. Unless a note says otherwise, the figures
+come from scratch runs of the block's own bench at the corner named.
+
+## Comparator
+
+**Offset moved by three times the latch PMOS mismatch at 0 V common mode (about 33 mV sigma of
+shift).** In the first cut, with a wide tail and no integrating capacitance, the input pair left
+saturation before the latch turned on, so its gain before regeneration was near 1. Each
+integrating node now carries 150 fF of MIM, and the latch PMOS are 32/0.35.
+
+**Regular-threshold latch PMOS turned on too late.** Their threshold of 0.9 to 1.1 V was reached
+only after the pair had lost its gain at 0 V common mode. The latch PMOS are lvt with the well at
+VDD.
+
+**Losing output glitched to 0.4 V at ff_125C_1v98.** Both latch nodes rose to about 1.3 V before
+the 1/0.5 NMOS split them. The latch NMOS are now 6/0.3, which leaves a 0.04 V glitch.
+
+**Noise 1.01 mV at ff_125C_1v98 and 0 V common mode, over the 0.9 mV limit.** The 4 um tail
+starved the pair. The tail is now 16 um, and the noise 0.82 mV with the pair's well on its common
+source.
+
+**Pair well on the common source cost noise and offset shift.** With the body tied to the tail
+the pair's threshold drops, so near 0 V common mode it leaves saturation sooner and integrates
+with less gain. Scratch runs of the noise bench and an offset bisection gave, for well on the
+tail against well at VDD: worst noise 0.82 against 0.70 mV, sigma of the offset shift from the
+latch PMOS 2.0 against 1.6 mV at tt_27C_1v80, and delay at ss_n40C_1v62 and 0.75 V 2.74 against
+2.85 ns. Headroom at that corner is not the limit, so the well is at VDD.
+
+**Noise bench held the latch nodes at half their level, inverted.** The turn-on hold sources had
+their nodes in the wrong order. Fixed in the deck.
+
+**Offset shift across common mode is about 1.6 to 2.2 mV sigma, over the plan's 1.2 mV.** This
+was measured in scratch runs by bisection with a 10 mV shift on one device's gate. The shift
+scales as one over the square root of the latch PMOS area, and 1 mV would need about five times
+the area. It is the main input to the model's DNL, which is not built yet. Its effect is an open
+risk to the model DNL row.
+
+## Sampler and array
+
+**Bottom plate of the boot capacitor held at VDD - 0.7 V.** The kit's pw2dn diode model gives
+transient currents quantised to 2^-16 A, so the isolated p-well's junction never discharged.
+The junction is now an estimated 40 fF capacitor in the schematic.
+
+**Bottom plate dipped to about -0.25 V at turn-on.** The boosted gate charged from the boot
+capacitor while its bottom plate floated. A delayed hold clamp (a NAND of SAMPLE with its
+delayed copy, driving the hold device) now keeps the plate down until the gate has started.
+
+**Gate above VDD + 5% at ss_n40C_1v62 during turn-off (1.19 x VDD).** Neither gate path conducted
+while the boosted plate fell. Both gate devices are now lvt, with a moderate discharge device.
+
+**Sampling instant moved about 1 ns with input level.** Delaying the gate control made the
+turn-off edge depend on the boosted voltage. The gate control now follows SAMPLE directly, and
+only the discharge clamp is delayed.
+
+**Logic overshoot 5 to 16% above VDD inside the sampler.** Long-L delay stages and fast edges
+rang on the internal nodes. The stages are now minimum length with MIM loads, the input stage is
+sized for a fan-out of four, and the NAND inputs are ordered so that its inner node cannot fall
+below ground.
+
+**Sampler bench read 1.23 x VDD of stress.** The top plates started at the input in the
+operating point and the VREF ramp lifted them to about 2 V. The bench inputs now rise after the
+supplies. The same can happen in the converter at power-up when the input is present before VREF
+rises. The converter bench leaves the first frame out of its top-plate figures for this reason.
+
+**A droop of 1 uV printed as 0.** A measure keeps only seven digits. The benches now subtract a
+coarse value first and measure the residual.
+
+## SAR logic
+
+**vlnggen wrote a hidden library and reported success after a Verilator failure.** It names its
+output after a .v source, and the sources are .sv. The build script works in an empty folder,
+requires exactly one library, renames it, and fails when Verilator fails.
+
+**The reset test counted 31 unknown outputs over the whole run.** An `int x = f();` inside a
+named block of an `always` is a static initialisation, done once at time 0. The variable is now
+declared and then assigned.
