@@ -66,10 +66,11 @@ and the test or run that now covers it.
      - Comparator headroom at ss_n40C_1v62 and 0.75 V common mode is the tightest point.
      - minor
      - The tail switch is wide (lvt, 16/0.35). The plan put the pair's n-well on its common
-       source. Runs of both showed that headroom does not bind (2.74 ns with the well on the
-       source, 2.85 ns with it at VDD, against 8 ns), while the well on the source lowered the
-       pair's threshold, so near 0 V common mode the pair left saturation sooner: worst noise
-       0.82 against 0.70 mV, and more offset shift across common mode. The well is at VDD.
+       source, but headroom does not bind. Scratch runs of the comparator benches with the well
+       on the source gave 2.74 ns at this point and 0.82 mV of worst noise. The sign-off run of
+       2026-12-19, with the well at VDD, gives 2.85 ns and 0.69 mV. The well on the source lowers
+       the pair's threshold, so near 0 V common mode the pair leaves saturation sooner, with
+       less gain and more offset shift. The well is at VDD.
      - ``comparator_delay`` at ss_n40C_1v62 and 0.75 V (2.85 ns in the sign-off run).
    * - DR9
      - The drawn comparator needs its own locked limits, and the routed logic must exist before

@@ -23,19 +23,21 @@ source.
 
 **Pair well on the common source cost noise and offset shift.** With the body tied to the tail
 the pair's threshold drops, so near 0 V common mode it leaves saturation sooner and integrates
-with less gain. Scratch runs of the noise bench and an offset bisection gave, for well on the
-tail against well at VDD: worst noise 0.82 against 0.70 mV, sigma of the offset shift from the
-latch PMOS 2.0 against 1.6 mV at tt_27C_1v80, and delay at ss_n40C_1v62 and 0.75 V 2.74 against
-2.85 ns. Headroom at that corner is not the limit, so the well is at VDD.
+with less gain. With the well on the tail, scratch runs gave a worst noise of 0.82 mV, a sigma of
+the offset shift from the latch PMOS of 2.0 mV at tt_27C_1v80 (by bisection) and 2.74 ns of delay
+at ss_n40C_1v62 and 0.75 V. With the well at VDD the same bisection gave 1.6 mV, and the sign-off
+run of 2026-12-19 gives 0.69 mV and 2.85 ns. Headroom at that corner is not the limit, so the
+well is at VDD.
 
 **Noise bench held the latch nodes at half their level, inverted.** The turn-on hold sources had
 their nodes in the wrong order. Fixed in the deck.
 
-**Offset shift across common mode is about 1.6 to 2.2 mV sigma, over the plan's 1.2 mV.** This
-was measured in scratch runs by bisection with a 10 mV shift on one device's gate. The shift
-scales as one over the square root of the latch PMOS area, and 1 mV would need about five times
-the area. It is the main input to the model's DNL, which is not built yet. Its effect is an open
-risk to the model DNL row.
+**Offset shift across common mode is over the plan's 1.2 mV.** Scratch runs, bisecting the
+offset with a 10 mV shift on one device's gate, give a sigma of 1.3 to 1.7 mV from the latch PMOS
+alone over the four corners, with the pair's well at VDD. The shift scales as one over the square
+root of the latch PMOS area, and 1 mV would need about five times the area, at a cost in power
+and speed. It is the main input to the model's DNL, which is not built yet, so it stands as an
+open risk to the model DNL row.
 
 ## Sampler and array
 
