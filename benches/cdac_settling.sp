@@ -35,7 +35,7 @@ xlatch vdd 0 outp outn q qb sr_latch
 * 0.2 ns edge, for the register's clock-to-output and the logic's output stage.
 vmsb msb 0 pwl(0 0 {edge+tq} 0 {edge+tq+tr} {vdd})
 
-* capacitance of one top plate at 0.75 V: array, wiring and a sampler in hold
+* capacitance of one top plate at 0.75 V: array, wiring, a sampler in hold and a comparator in reset
 vfixture vdd_fixture 0 {vdd}
 vref_fixture vref_fixture 0 {vref}
 vfixture_input input_fixture 0 0.75

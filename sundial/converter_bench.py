@@ -1,20 +1,18 @@
 """Converter bench: the analog core on transistors with the SAR logic in d_cosim.
 
-Runs from the project root under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF set), or by hand with --corner-less
-defaults for a typical run. Prints the figures as `name = value`.
+Runs from the project root under signoff, which sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF. Prints the figures
+as `name = value`.
 """
 
-import argparse
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from sundial.linearity import CODES, LSB, line_fit
+from sundial.linearity import LSB, line_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 31.25e-9
@@ -89,7 +87,7 @@ xadc vdd 0 vref inp inn clk sample compare
 
 {logic_lines()}
 
-.save v(xadc.top_p) v(xadc.top_n) v(valid) {' '.join(f'v({b})' for b in bits.split())} i(vsupply) i(vreference) v(inp) v(inn)
+.save v(xadc.top_p) v(xadc.top_n) v(valid) {' '.join(f'v({b})' for b in bits.split())} i(vsupply) i(vreference)
 .tran 0.1n {stop:.4e}
 
 .control
@@ -161,21 +159,16 @@ def average(table, name, start, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--first-frame", type=float, default=None, help="start of the first frame, in ns")
-    args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/converter"))
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
-    first = FIRST_FRAME if args.first_frame is None else args.first_frame * 1e-9
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF")
+               if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
 
     path = folder / "converter.sp"
-    path.write_text(deck(header, netlist, folder, vdd, vref, first))
+    path.write_text(deck(header, netlist, folder, vdd, vref, FIRST_FRAME))
     log = folder / "converter.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
@@ -185,7 +178,7 @@ def main():
         raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
 
     table = read_table(folder / "converter.txt")
-    starts = frame_starts(first, len(LEVELS_LSB) + 1)
+    starts = frame_starts(FIRST_FRAME, len(LEVELS_LSB) + 1)
     # Frame k's code is on data[9:0] from the start of frame k+1.
     codes = codes_at(table, starts[1:] + 10e-9, vdd)
     levels = np.array(LEVELS_LSB) * LSB

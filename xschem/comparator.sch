@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 -540 0 0 {name=l10 lab=CLKB}
 C {lab_pin.sym} 20 -510 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 -540 0 0 {name=l12 lab=VDD}
 T {wide, for headroom at 0.75 V common mode and ss_n40C_1v62,
-and for the pair swing near 0 V} 60 -560 0 0 0.2 0.2 {}
+for the pair swing near 0 V, and for noise at ff_125C_1v98 (4 um gave 1.01 mV)} 60 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -400 0 0 {name=Minp L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -430 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} -120 -400 0 0 {name=l14 lab=INP}
