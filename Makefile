@@ -8,7 +8,11 @@ CORNER ?= tt_27C_1v80
 CELLS := comparator sr_latch clock_gate bootstrap_switch dac_switch buffer_chain
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim test sim check clean
+CROSSED := sf_n40C_1v62,sf_125C_1v98,fs_n40C_1v62,fs_125C_1v98,ss_n40C_1v98,ss_125C_1v98,ff_n40C_1v62,ff_125C_1v62,ff_n40C_1v98,ss_125C_1v62_passives_low,ff_125C_1v98_passives_high
+CROSSED_BENCHES := comparator_delay comparator_noise cdac_settling sampler converter
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlists cosim test sim check crossed clean
 
 all: netlists cosim
 
@@ -30,7 +34,14 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 check: all
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# each block's short bench once at the crossed corners, outside CI
+crossed: all
+	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build
