@@ -1,0 +1,403 @@
+# Comparator and SR latch, drawn with the kit's device generators.
+# Run in build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/comparator.tcl
+
+# Device sizes (um)
+set wpair 4.0;   set lpair 0.35;  # four units a side, 16 um
+set wtail 4.0;   set ltail 0.35;  # four units, 16 um
+set wlatp 4.0;   set llatp 0.35;  # eight units a side, 32 um
+set wlatn 3.0;   set llatn 0.3;   # two units a side, 6 um
+set wrst 0.5;  set lrst 0.15
+set wclkn 1.0;   set wclkp 2.0
+set wbuf1n 0.5; set wbuf1p 1.0
+set wbuf2n 1.0;   set wbuf2p 2.0
+set wcap 8.4
+set wsrn 0.5;  set wsrp 2.0
+set wqn 0.5;   set wqp 1.0
+
+# Placement grid (um)
+set pitch 1.4
+set xlp 8.4;   set xdp 9.2;   set xin 10.0;  # verticals of LP, DIP, INP (mirrored for N)
+set xring 7.4
+set xrst 4.4
+set xcap 16.6
+
+# Drawing helpers
+proc um {v} {format %.3fum $v}
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc hwire {layer y x1 x2 {w 0.3}} {rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}]}
+proc vwire {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2}
+proc via {n x y {dir h}} {
+    set h [dict get {1 0.13 2 0.14 3 0.16} $n]
+    if {$dir == "v"} {
+        # on a narrow vertical strip: both metals stretched along it
+        rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+        rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+        rect m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+        return
+    }
+    box [um [expr {$x-$h}]] [um [expr {$y-$h}]] [um [expr {$x+$h}]] [um [expr {$y+$h}]]
+    sky130::via${n}_draw
+}
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {via $n $x $y}
+    if {$from <= 2 && $to >= 3} {rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]}
+}
+proc place {cell x y {orient 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+proc device {type w l} {magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 guard 0}
+proc pin {name index layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}
+proc sgn {x} {expr {$x < 0 ? -1 : 1}}
+
+# MOS unit; both gate pads are widened to the minimum m1 area
+proc mos {cell x y gp {orient 0}} {
+    place $cell $x $y $orient
+    foreach s {-1 1} {
+        if {$orient == 90} {
+            rect m1 [expr {$x+$s*$gp-0.115}] [expr {$y-0.185}] [expr {$x+$s*$gp+0.115}] [expr {$y+0.185}]
+        } else {
+            rect m1 [expr {$x-0.185}] [expr {$y+$s*$gp-0.115}] [expr {$x+0.185}] [expr {$y+$s*$gp+0.115}]
+        }
+    }
+}
+
+# Tap strip along y from x1 to x2: tap, li, mcon, m1, via1 and m2
+proc rail {type y x1 x2} {
+    rect li $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}]
+    rect ${type}sd [expr {$x1+0.18}] [expr {$y-0.085}] [expr {$x2-0.18}] [expr {$y+0.085}]
+    rect ${type}sc [expr {$x1+0.3}] [expr {$y-0.085}] [expr {$x2-0.3}] [expr {$y+0.085}]
+    sky130::mcon_draw
+    hwire m1 $y $x1 $x2 0.4
+    box [um [expr {$x1+0.3}]] [um [expr {$y-0.13}]] [um [expr {$x2-0.3}]] [um [expr {$y+0.13}]]
+    sky130::via1_draw
+    hwire m2 $y $x1 $x2 0.4
+}
+
+# One row of an interleaved pair. Units alternate first, second from the left;
+# sources take the outer strip, drains the inner one. Gates reach their track
+# from the pad on side s (+1 up, -1 down), directly or through an m1 stub.
+# The lower row is the upper one flipped with the two nets swapped, so each
+# pair of nets sees the same wiring.
+proc pairrow {cell y s xs sd gp first second offsets exits} {
+    set spans {}
+    set k 0
+    foreach x $xs {
+        set nets [lindex [list $first $second] [expr {$k % 2}]]
+        set offs [lindex $offsets [expr {$k % 2}]]
+        mos $cell $x $y $gp
+        foreach {role strip} [list S [expr {$x + [sgn $x]*$sd}] D [expr {$x - [sgn $x]*$sd}] G $x] {
+            set net [dict get $nets $role]
+            set ty [expr {$y + $s*[dict get $offs $role]}]
+            if {$role == "G" && abs([dict get $offs G] - $gp) > 0.01} {
+                vwire m1 $x [expr {$y + $s*$gp}] [expr {$ty + $s*0.13}] 0.23
+            }
+            via 1 $strip $ty [expr {$role == "G" ? "h" : "v"}]
+            dict lappend spans "$net $ty" $strip
+        }
+        incr k
+    }
+    foreach key [dict keys $spans] {
+        lassign $key net ty
+        set xs [dict get $spans $key]
+        if {[dict exists $exits $net]} {lappend xs {*}[dict get $exits $net]}
+        hwire m2 $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
+    }
+}
+
+# Dummy: strips and the outer gate pad joined on m1
+proc dummy {cell x y s w sd gp} {
+    mos $cell $x $y $gp
+    rect m1 [expr {$x-$sd-0.115}] [expr {$y+$s*($w/2-0.6)}] [expr {$x+$sd+0.115}] [expr {$y+$s*($gp+0.115)}]
+}
+
+# Inverter column: rotated NMOS over rotated PMOS, sources out to the rails,
+# drains joined on m1 at x, gate joined on m1 at the PMOS pad's x
+proc column {ncell pcell x side yn yp wn wp ysn ysp {nsrc 1} {psrc 1} {drain 1}} {
+    mos $ncell $x $yn [expr {$wn/2 + 0.275}] 90
+    mos $pcell $x $yp [expr {$wp/2 + 0.32}] 90
+    if {$nsrc} {rect m1 [expr {$x-0.2}] [expr {$yn+0.22}] [expr {$x+0.2}] $ysn}
+    if {$psrc} {rect m1 [expr {$x-0.2}] [expr {$yp-0.22}] [expr {$x+0.2}] $ysp}
+    if {$drain} {vwire m1 $x [expr {$yn-0.22}] [expr {$yp+0.22}]}
+    set xg [expr {$x + $side*($wp/2 + 0.32)}]
+    vwire m1 $xg $yp $yn 0.23
+    hwire m1 $yn $xg [expr {$x + $side*($wn/2 + 0.275)}] 0.37
+    return $xg
+}
+
+# Device cells
+set upair [device pfet_01v8_lvt $wpair $lpair]
+set utail [device pfet_01v8_lvt $wtail $ltail]
+set ulatp [device pfet_01v8_lvt $wlatp $llatp]
+set ulatn [device nfet_01v8 $wlatn $llatn]
+set urst [device nfet_01v8 $wrst $lrst]
+set uclkn [device nfet_01v8 $wclkn 0.15]
+set uclkp [device pfet_01v8 $wclkp 0.15]
+set ubuf1n [device nfet_01v8 $wbuf1n 0.15]
+set ubuf1p [device pfet_01v8 $wbuf1p 0.15]
+set ubuf2n [device nfet_01v8 $wbuf2n 0.15]
+set ubuf2p [device pfet_01v8 $wbuf2p 0.15]
+set usrn [device nfet_01v8 $wsrn 0.15]
+set usrp [device pfet_01v8 $wsrp 0.15]
+set uqn [device nfet_01v8 $wqn 0.15]
+set uqp [device pfet_01v8 $wqp 0.15]
+set ucap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $wcap l $wcap]
+
+load comparator
+snap internal
+
+# Rows, from the top (um)
+set sdp [expr {$lpair/2 + 0.145}]
+set gpp [expr {$wpair/2 + 0.32}]
+set rowp [expr {$gpp + 0.38}]
+set gstub 0.68
+set yt [expr {-($gpp + 0.9)}]
+set yp [expr {$yt - 2*$gpp - 1.0 - $rowp - $gstub}]
+set blockp [expr {$rowp + $gpp + $gstub}]
+set yl [expr {$yp - 2*$blockp - 1.0}]
+set ynb [expr {$yl - $blockp - 0.7}]
+set yv1 [expr {$ynb - 1.0}]
+set sdn [expr {$llatn/2 + 0.145}]
+set gpn [expr {$wlatn/2 + 0.275}]
+set rown [expr {$gpn + 0.425}]
+set blockn [expr {$rown + $gpn + $gstub}]
+set yn [expr {$yv1 - 0.85 - $blockn}]
+set ycb [expr {$yn - $blockn - 1.0}]
+set yv2 [expr {$ycb - 1.4}]
+set yin [expr {$yv2 - 1.0}]
+set yip [expr {$yin - 1.35}]
+set yd2 [expr {$yip - 1.05}]
+set yc [expr {($yp + $yl)/2}]
+
+# N-well and taps of the PMOS core
+box [um -$xring] [um $ynb] [um $xring] [um 0]
+sky130::nwell_draw
+foreach y [list 0 $ynb] {
+    box [um [expr {-$xring+0.3}]] [um [expr {$y-0.085}]] [um [expr {$xring-0.3}]] [um [expr {$y+0.085}]]
+    sky130::mcon_draw
+    hwire m1 $y -$xring $xring 0.4
+    box [um [expr {-$xring+0.3}]] [um [expr {$y-0.13}]] [um [expr {$xring-0.3}]] [um [expr {$y+0.13}]]
+    sky130::via1_draw
+    hwire m2 $y -$xring $xring 0.4
+}
+foreach x [list -$xring $xring] {
+    box [um [expr {$x-0.085}]] [um [expr {$ynb+0.1}]] [um [expr {$x+0.085}]] [um -0.1]
+    sky130::mcon_draw
+}
+
+# Tail
+set xs {}
+for {set i 0} {$i < 4} {incr i} {lappend xs [expr {($i - 1.5)*$pitch}]}
+set tailnets {S VDD D TAIL G CLKB}
+set tailoffs [list S [expr {-$wtail/4}] D [expr {$wtail/4}] G $gpp]
+pairrow $utail $yt -1 $xs $sdp $gpp $tailnets $tailnets [list $tailoffs $tailoffs] \
+    [list VDD [list -$xring $xring]]
+foreach x [list -$xring $xring] {via 1 $x [expr {$yt + $wtail/4}]}
+
+# Input pair, common centroid
+set xs {}
+for {set i 0} {$i < 4} {incr i} {lappend xs [expr {($i - 1.5)*$pitch}]}
+set pa {S TAIL D DIP G INP}
+set pb {S TAIL D DIN G INN}
+set offs [list [list S 0 D [expr {0.3*$wpair}] G $gpp] [list S 0 D [expr {-0.3*$wpair}] G [expr {$gpp+$gstub}]]]
+set exits [list DIP -$xdp DIN $xdp INP -$xin INN $xin]
+pairrow $upair [expr {$yp+$rowp}] 1 $xs $sdp $gpp $pa $pb $offs $exits
+pairrow $upair [expr {$yp-$rowp}] -1 $xs $sdp $gpp $pb $pa $offs $exits
+foreach s {1 -1} {
+    foreach x [list [expr {-2.5*$pitch}] [expr {2.5*$pitch}]] {
+        dummy $upair $x [expr {$yp+$s*$rowp}] $s $wpair $sdp $gpp
+        set ytie [expr {$yp + $s*($rowp + $wpair/2 + 0.1)}]
+        hwire m1 $ytie $x [expr {[sgn $x]*$xring}] 0.23
+    }
+}
+
+# Tail to pair
+# run past the lower DIN track so that DIP and DIN cross TAIL alike
+foreach x [list -$pitch $pitch] {
+    vwire m3 $x [expr {$yt - $wtail/4}] [expr {$yp - $rowp - 0.3*$wpair - 0.6}]
+    foreach y [list [expr {$yt - $wtail/4}] [expr {$yp+$rowp}] [expr {$yp-$rowp}]] {via 2 $x $y}
+}
+
+# Latch PMOS, interleaved
+set xs {}
+for {set i 0} {$i < 8} {incr i} {lappend xs [expr {($i - 3.5)*$pitch}]}
+set la {S DIN D LP G LN}
+set lb {S DIP D LN G LP}
+set offs [list [list S [expr {$wlatp/8}] D [expr {3*$wlatp/8}] G $gpp] \
+              [list S [expr {-$wlatp/8}] D [expr {-3*$wlatp/8}] G [expr {$gpp+$gstub}]]]
+set exits [list DIP -$xdp DIN $xdp LP -$xlp LN $xlp]
+pairrow $ulatp [expr {$yl+$rowp}] 1 $xs $sdp $gpp $la $lb $offs $exits
+pairrow $ulatp [expr {$yl-$rowp}] -1 $xs $sdp $gpp $lb $la $offs $exits
+foreach s {1 -1} {
+    foreach x [list [expr {-4.5*$pitch}] [expr {4.5*$pitch}]] {
+        dummy $ulatp $x [expr {$yl+$s*$rowp}] $s $wlatp $sdp $gpp
+        set ytie [expr {$yl + $s*($rowp + $wlatp/2 + 0.1)}]
+        hwire m1 $ytie $x [expr {[sgn $x]*$xring}] 0.23
+    }
+}
+
+# Substrate taps under the core
+rail p $yv1 -13.0 13.0
+rail p $yv2 -13.0 13.0
+
+# Latch NMOS, interleaved
+set xs [list [expr {-$pitch/2}] [expr {$pitch/2}]]
+set na {S VSS D LP G LN}
+set nb {S VSS D LN G LP}
+set offs [list [list S [expr {$wlatn/3}] D 0 G $gpn] [list S [expr {$wlatn/3}] D [expr {-$wlatn/3}] G [expr {$gpn+$gstub}]]]
+set exits [list LP -$xlp LN $xlp VSS [list [expr {-$xrst+0.22}] [expr {$xrst-0.22}]]]
+pairrow $ulatn [expr {$yn+$rown}] 1 $xs $sdn $gpn $na $nb $offs $exits
+pairrow $ulatn [expr {$yn-$rown}] -1 $xs $sdn $gpn $nb $na $offs $exits
+foreach s {1 -1} {
+    foreach x [list [expr {-1.5*$pitch}] [expr {1.5*$pitch}]] {
+        dummy $ulatn $x [expr {$yn+$s*$rown}] $s $wlatn $sdn $gpn
+        foreach xx [list [expr {$x-$sdn}] [expr {$x+$sdn}]] {via 1 $xx [expr {$yn + $s*($rown + $wlatn/3)}] v}
+    }
+}
+set xvss [expr {$pitch*6/7}]
+foreach x [list -$xvss $xvss] {
+    vwire m3 $x $yv2 $yv1
+    foreach y [list $yv1 $yv2 [expr {$yn+$rown+$wlatn/3}] [expr {$yn-$rown-$wlatn/3}]] {via 2 $x $y}
+}
+
+# Reset switches, drains out to the verticals, gates down to CLKB
+set yrst1 [expr {$yn+$rown+$wlatn/3}]
+set yrst2 [expr {$yn-$rown-$wlatn/3}]
+set sd [expr {$lrst/2 + 0.145}]
+set gr [expr {$wrst/2 + 0.275}]
+foreach {x y xv} [list -$xrst $yrst1 -$xlp -$xrst $yrst2 -$xdp $xrst $yrst1 $xlp $xrst $yrst2 $xdp] {
+    mos $urst $x $y $gr
+    via 1 [expr {$x - [sgn $x]*$sd}] $y v
+    via 1 [expr {$x + [sgn $x]*$sd}] $y v
+    hwire m2 $y [expr {$x + [sgn $x]*$sd}] $xv 0.38
+    via 2 $xv $y
+    # right-hand gates take the lower pad, clear of the LN gate track
+    stack 1 3 $x [expr {$y - [sgn $x]*$gr}]
+}
+foreach x [list -$xrst $xrst] {
+    vwire m3 $x $ycb [expr {$yrst1 - [sgn $x]*$gr}]
+    via 2 $x $ycb
+}
+hwire m2 $ycb -$xrst $xrst
+
+# Core verticals, drawn alike on both sides
+set ypr1 [expr {$yp+$rowp}];  set ypr2 [expr {$yp-$rowp}]
+set ylr1 [expr {$yl+$rowp}];  set ylr2 [expr {$yl-$rowp}]
+set ynr1 [expr {$yn+$rown}];  set ynr2 [expr {$yn-$rown}]
+set dp [expr {0.3*$wpair}]
+set sl [expr {$wlatp/8}];  set dl [expr {3*$wlatp/8}]
+set dn [expr {$wlatn/3}]
+set vias [dict create]
+dict set vias INP [list [expr {$ypr1+$gpp}] [expr {$ypr2-$gpp-$gstub}]]
+dict set vias INN [list [expr {$ypr1+$gpp+$gstub}] [expr {$ypr2-$gpp}]]
+dict set vias DIP [list [expr {$ypr1+$dp}] [expr {$ypr2+$dp}] [expr {$ylr1-$sl}] [expr {$ylr2-$sl}] $yrst2]
+dict set vias DIN [list [expr {$ypr1-$dp}] [expr {$ypr2-$dp}] [expr {$ylr1+$sl}] [expr {$ylr2+$sl}] $yrst2]
+dict set vias LP [list [expr {$ylr1+$dl}] [expr {$ylr1+$gpp+$gstub}] [expr {$ylr2+$dl}] [expr {$ylr2-$gpp}] \
+                      $ynr1 [expr {$ynr1+$gpn+$gstub}] [expr {$ynr2+$dn}] [expr {$ynr2-$gpn}] $yrst1 [expr {$yin-0.5}]]
+dict set vias LN [list [expr {$ylr1-$dl}] [expr {$ylr1+$gpp}] [expr {$ylr2-$dl}] [expr {$ylr2-$gpp-$gstub}] \
+                      [expr {$ynr1-$dn}] [expr {$ynr1+$gpn}] $ynr2 [expr {$ynr2-$gpn-$gstub}] $yrst1 [expr {$yin-0.5}]]
+foreach {p n x} [list INP INN $xin DIP DIN $xdp LP LN $xlp] {
+    set ys [concat [dict get $vias $p] [dict get $vias $n]]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    foreach s {-1 1} net [list $p $n] {
+        vwire m3 [expr {$s*$x}] $y1 $y2
+        foreach y [dict get $vias $net] {via 2 [expr {$s*$x}] $y}
+    }
+}
+
+# Integrating capacitors, top plate to DIP and DIN, bottom plate to VSS
+foreach {s orient} {-1 h 1 0} {
+    place $ucap [expr {$s*$xcap}] $yc $orient
+    rect m4 [expr {$s*($xcap-4.3)}] [expr {$yc-0.5}] [expr {$s*($xdp-0.2)}] [expr {$yc+0.5}]
+    via 3 [expr {$s*$xdp}] $yc
+    rect m3 [expr {$s*($xcap-4.6)}] [expr {$yc-4.4}] [expr {$s*($xcap-3.6)}] [expr {$yv1-0.3}]
+    via 2 [expr {$s*($xcap-4.1)}] $yv1
+}
+
+# Clock inverter and CLKB spine
+box [um -13.4] [um [expr {$yd2-0.5}]] [um 13.4] [um [expr {$yin-0.75}]]
+paint nwell
+rail n $yd2 -13.0 13.0
+set xg [column $uclkn $uclkp 0 -1 $yin $yip $wclkn $wclkp $yv2 $yd2]
+pin CLK 3 m1 $xg [expr {($yin+$yip)/2}]
+stack 1 3 0 [expr {$yin-0.68}]
+vwire m3 0 [expr {$yin-0.68}] $ycb
+stack 2 4 0 $ycb
+vwire m4 0 $ycb [expr {$yt-$gpp}]
+stack 2 4 0 [expr {$yt-$gpp}]
+
+# Output buffers
+foreach {s out index} {-1 OUTP 6 1 OUTN 7} {
+    set xg1 [column $ubuf1n $ubuf1p [expr {$s*6.0}] $s $yin $yip $wbuf1n $wbuf1p $yv2 $yd2]
+    set xg2 [column $ubuf2n $ubuf2p [expr {$s*11.0}] $s $yin $yip $wbuf2n $wbuf2p $yv2 $yd2]
+    hwire m2 [expr {$yin-0.5}] [expr {$s*$xlp}] $xg1
+    via 1 $xg1 [expr {$yin-0.5}]
+    hwire m2 [expr {$yin-1.0}] [expr {$s*6.0}] $xg2
+    via 1 [expr {$s*6.0}] [expr {$yin-1.0}]
+    via 1 $xg2 [expr {$yin-1.0}]
+    pin $out $index m1 [expr {$s*11.0}] [expr {$yin-0.68}]
+}
+
+# Supply between the core well and the lower rail
+foreach x {-7.2 7.2} {
+    vwire m3 $x $yd2 $ynb
+    via 2 $x $ynb
+    via 2 $x $yd2
+}
+
+pin VDD 1 m2 0 0
+pin VSS 2 m2 0 $yv1
+pin INP 4 m3 -$xin $ypr2
+pin INN 5 m3 $xin $ypr2
+save comparator
+
+# SR latch: two NOR gates and two output inverters in one row of columns
+load sr_latch
+snap internal
+set ysn 1.0;  set yn 0;  set yp -3.0;  set ysp -4.0
+set cp 3.4
+set x0 [expr {-$cp}];  set x1 0;  set x2 $cp
+set x3 [expr {2*$cp}];  set x4 [expr {3*$cp}];  set x5 [expr {4*$cp}]
+box [um [expr {$x0-2.0}]] [um -4.5] [um [expr {$x5+2.0}]] [um -2.2]
+paint nwell
+rail p $ysn [expr {$x0-1.6}] [expr {$x5+1.6}]
+rail n $ysp [expr {$x0-1.6}] [expr {$x5+1.6}]
+set xq   [column $uqn $uqp $x0 -1 $yn $yp $wqn $wqp $ysn $ysp]
+set xs   [column $usrn $usrp $x1 -1 $yn $yp $wsrn $wsrp $ysn $ysp 1 1 0]
+set xqi  [column $usrn $usrp $x2 -1 $yn $yp $wsrn $wsrp $ysn $ysp 1 0 1]
+set xqbi [column $usrn $usrp $x3 1 $yn $yp $wsrn $wsrp $ysn $ysp 1 0 1]
+set xr   [column $usrn $usrp $x4 1 $yn $yp $wsrn $wsrp $ysn $ysp 1 1 0]
+set xqb  [column $uqn $uqp $x5 1 $yn $yp $wqn $wqp $ysn $ysp]
+
+# QBI and QI
+foreach {x ytrack} [list $x1 -0.9 $x4 -1.6] {vwire m1 $x [expr {$ytrack-0.13}] -0.22 0.23}
+hwire m2 -0.9 $xq $xqbi
+foreach x [list $xq $x1 $x2 $xqbi] {via 1 $x -0.9}
+hwire m2 -1.6 $xqi $xqb
+foreach x [list $xqi $x3 $x4 $xqb] {via 1 $x -1.6}
+
+# Series PMOS midpoints
+foreach {xa xb} [list [expr {$x1+0.6}] [expr {$x2-0.6}] [expr {$x4-0.6}] [expr {$x3+0.6}]] {
+    via 1 $xa -2.78
+    hwire m2 -2.78 $xa $xb
+    vwire m2 $xb -3.22 -2.78
+    via 1 $xb -3.22
+}
+
+pin VDD 1 m2 [expr {($x0+$x5)/2}] $ysp
+pin VSS 2 m2 [expr {($x0+$x5)/2}] $ysn
+pin S 3 m1 $xs -1.5
+pin R 4 m1 $xr -1.5
+pin Q 5 m1 $x0 -2.0
+pin QB 6 m1 $x5 -2.0
+save sr_latch
+writeall force
+quit -noprompt
