@@ -136,34 +136,3 @@ C {lab_pin.sym} 1780 -180 0 0 {name=l86 lab=BN}
 C {lab_pin.sym} 1820 -150 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1820 -180 0 0 {name=l88 lab=VSS}
 T {buffers keep the SR latch state off the latch nodes} 1500 -100 0 0 0.2 0.2 {}
-T {estimated wire loads} 1440 20 0 0 0.2 0.2 {}
-C {capa.sym} 1460 120 0 0 {name=Cwtail m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 90 0 0 {name=l89 lab=TAIL}
-C {lab_pin.sym} 1460 150 0 0 {name=l90 lab=VSS}
-C {capa.sym} 1540 120 0 0 {name=Cwdip m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1540 90 0 0 {name=l91 lab=DIP}
-C {lab_pin.sym} 1540 150 0 0 {name=l92 lab=VSS}
-C {capa.sym} 1620 120 0 0 {name=Cwdin m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1620 90 0 0 {name=l93 lab=DIN}
-C {lab_pin.sym} 1620 150 0 0 {name=l94 lab=VSS}
-C {capa.sym} 1700 120 0 0 {name=Cwlp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 90 0 0 {name=l95 lab=LP}
-C {lab_pin.sym} 1700 150 0 0 {name=l96 lab=VSS}
-C {capa.sym} 1780 120 0 0 {name=Cwln m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1780 90 0 0 {name=l97 lab=LN}
-C {lab_pin.sym} 1780 150 0 0 {name=l98 lab=VSS}
-C {capa.sym} 1460 240 0 0 {name=Cwbp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 210 0 0 {name=l99 lab=BP}
-C {lab_pin.sym} 1460 270 0 0 {name=l100 lab=VSS}
-C {capa.sym} 1540 240 0 0 {name=Cwbn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1540 210 0 0 {name=l101 lab=BN}
-C {lab_pin.sym} 1540 270 0 0 {name=l102 lab=VSS}
-C {capa.sym} 1620 240 0 0 {name=Cwoutp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1620 210 0 0 {name=l103 lab=OUTP}
-C {lab_pin.sym} 1620 270 0 0 {name=l104 lab=VSS}
-C {capa.sym} 1700 240 0 0 {name=Cwoutn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 210 0 0 {name=l105 lab=OUTN}
-C {lab_pin.sym} 1700 270 0 0 {name=l106 lab=VSS}
-C {capa.sym} 1780 240 0 0 {name=Cwclkb m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1780 210 0 0 {name=l107 lab=CLKB}
-C {lab_pin.sym} 1780 270 0 0 {name=l108 lab=VSS}

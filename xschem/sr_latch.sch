@@ -75,16 +75,3 @@ C {lab_pin.sym} 520 290 0 0 {name=l45 lab=QB}
 C {lab_pin.sym} 480 320 0 0 {name=l46 lab=QI}
 C {lab_pin.sym} 520 350 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 520 320 0 0 {name=l48 lab=VSS}
-T {estimated wire loads} 900 -420 0 0 0.2 0.2 {}
-C {capa.sym} 920 -300 0 0 {name=Cwqi m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -330 0 0 {name=l49 lab=QI}
-C {lab_pin.sym} 920 -270 0 0 {name=l50 lab=VSS}
-C {capa.sym} 1000 -300 0 0 {name=Cwqbi m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -330 0 0 {name=l51 lab=QBI}
-C {lab_pin.sym} 1000 -270 0 0 {name=l52 lab=VSS}
-C {capa.sym} 1080 -300 0 0 {name=Cwq m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 -330 0 0 {name=l53 lab=Q}
-C {lab_pin.sym} 1080 -270 0 0 {name=l54 lab=VSS}
-C {capa.sym} 1160 -300 0 0 {name=Cwqb m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 -330 0 0 {name=l55 lab=QB}
-C {lab_pin.sym} 1160 -270 0 0 {name=l56 lab=VSS}
