@@ -7,10 +7,12 @@ CORNER ?= tt_27C_1v80
 
 CELLS := comparator sr_latch clock_gate bootstrap_switch dac_switch buffer_chain
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all netlists cosim test sim check clean
+.PHONY: all netlists cosim layout layout-png test sim check clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +23,18 @@ cosim: build/cosim/sar_cosim.so
 
 build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+# comparator and SR latch, redrawn every time (seconds)
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1
+	test -s build/layout/comparator.mag && test -s build/layout/sr_latch.mag && test -s build/layout/comparator.gds
+
+# doc/comparator_layout.png is made by this target
+layout-png: layout
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/png.py \
+		-rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png -rd lyp=$(LYP)
 
 test:
 	$(PYTHON) -m pytest -q tests

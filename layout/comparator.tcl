@@ -400,4 +400,8 @@ pin Q 5 m1 $x0 -2.0
 pin QB 6 m1 $x5 -2.0
 save sr_latch
 writeall force
+
+# GDS for the documentation picture; sign-off reads the .mag files
+load comparator
+gds write comparator.gds
 quit -noprompt
