@@ -161,7 +161,7 @@ set gstub 0.68
 set yt [expr {-($gpp + 0.9)}]
 set yp [expr {$yt - 2*$gpp - 1.0 - $rowp - $gstub}]
 set blockp [expr {$rowp + $gpp + $gstub}]
-set yl [expr {$yp - 2*$blockp - 1.0}]
+set yl [expr {$yp - 2*$blockp - 1.8}]
 set ynb [expr {$yl - $blockp - 0.7}]
 set yv1 [expr {$ynb - 1.0}]
 set sdn [expr {$llatn/2 + 0.145}]
@@ -169,7 +169,7 @@ set gpn [expr {$wlatn/2 + 0.275}]
 set rown [expr {$gpn + 0.425}]
 set blockn [expr {$rown + $gpn + $gstub}]
 set yn [expr {$yv1 - 0.85 - $blockn}]
-set ycb [expr {$yn - $blockn - 1.0}]
+set ycb [expr {$yn - $blockn - 1.85}]
 set yv2 [expr {$ycb - 1.4}]
 set yin [expr {$yv2 - 1.0}]
 set yip [expr {$yin - 1.35}]
@@ -243,6 +243,12 @@ foreach s {1 -1} {
     }
 }
 
+# Supply lines facing the outer gate tracks, so that both latch rows see the same
+foreach {y x} [list [expr {$yl+$blockp+0.7}] $xring [expr {$yn-$blockn-0.85}] $xlp] {
+    hwire m2 $y -$x $x 0.4
+}
+foreach x [list -$xring $xring] {via 1 $x [expr {$yl+$blockp+0.7}]}
+
 # Substrate taps under the core
 rail p $yv1 -13.0 13.0
 rail p $yv2 -13.0 13.0
@@ -264,7 +270,7 @@ foreach s {1 -1} {
 set xvss [expr {$pitch*6/7}]
 foreach x [list -$xvss $xvss] {
     vwire m3 $x $yv2 $yv1
-    foreach y [list $yv1 $yv2 [expr {$yn+$rown+$wlatn/3}] [expr {$yn-$rown-$wlatn/3}]] {via 2 $x $y}
+    foreach y [list $yv1 $yv2 [expr {$yn+$rown+$wlatn/3}] [expr {$yn-$rown-$wlatn/3}] [expr {$yn-$blockn-0.85}]] {via 2 $x $y}
 }
 
 # Reset switches, drains out to the verticals, gates down to CLKB
@@ -279,10 +285,12 @@ foreach {x y xv} [list -$xrst $yrst1 -$xlp -$xrst $yrst2 -$xdp $xrst $yrst1 $xlp
     hwire m2 $y [expr {$x + [sgn $x]*$sd}] $xv 0.38
     via 2 $xv $y
     # right-hand gates take the lower pad, clear of the LN gate track
-    stack 1 3 $x [expr {$y - [sgn $x]*$gr}]
+    via 1 $x [expr {$y - [sgn $x]*$gr}]
+    via 2 $x [expr {$y - [sgn $x]*$gr}]
 }
+# both gate lines start above the upper switch, so LP and LN see the same CLKB wiring
 foreach x [list -$xrst $xrst] {
-    vwire m3 $x $ycb [expr {$yrst1 - [sgn $x]*$gr}]
+    vwire m3 $x $ycb [expr {$yrst1 + $gr}]
     via 2 $x $ycb
 }
 hwire m2 $ycb -$xrst $xrst
