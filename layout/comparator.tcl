@@ -3,6 +3,7 @@
 
 # Device sizes (um)
 set wpair 4.0;   set lpair 0.35;  # four units a side, 16 um
+set wtsw 4.0;    set ltsw 0.15;   # four units, 16 um
 set wtail 4.0;   set ltail 0.35;  # four units, 16 um
 set wlatp 4.0;   set llatp 0.35;  # eight units a side, 32 um
 set wlatn 3.0;   set llatn 0.3;   # two units a side, 6 um
@@ -134,6 +135,7 @@ proc column {ncell pcell x side yn yp wn wp ysn ysp {nsrc 1} {psrc 1} {drain 1}}
 
 # Device cells
 set upair [device pfet_01v8_lvt $wpair $lpair]
+set utsw [device pfet_01v8 $wtsw $ltsw]
 set utail [device pfet_01v8_lvt $wtail $ltail]
 set ulatp [device pfet_01v8_lvt $wlatp $llatp]
 set ulatn [device nfet_01v8 $wlatn $llatn]
@@ -158,7 +160,8 @@ set sdp [expr {$lpair/2 + 0.145}]
 set gpp [expr {$wpair/2 + 0.32}]
 set rowp [expr {$gpp + 0.38}]
 set gstub 0.68
-set yt [expr {-($gpp + 0.9)}]
+set ysw [expr {-($gpp + 0.9)}]
+set yt [expr {$ysw - 2*$rowp}]
 set yp [expr {$yt - 2*$gpp - 1.0 - $rowp - $gstub}]
 set blockp [expr {$rowp + $gpp + $gstub}]
 set yl [expr {$yp - 2*$blockp - 1.8}]
@@ -192,14 +195,23 @@ foreach x [list -$xring $xring] {
     sky130::mcon_draw
 }
 
-# Tail
+# Tail switch over the tail, both with their gates outward
 set xs {}
 for {set i 0} {$i < 4} {incr i} {lappend xs [expr {($i - 1.5)*$pitch}]}
-set tailnets {S VDD D TAIL G CLKB}
-set tailoffs [list S [expr {-$wtail/4}] D [expr {$wtail/4}] G $gpp]
-pairrow $utail $yt -1 $xs $sdp $gpp $tailnets $tailnets [list $tailoffs $tailoffs] \
-    [list VDD [list -$xring $xring]]
-foreach x [list -$xring $xring] {via 1 $x [expr {$yt + $wtail/4}]}
+set xtop [expr {2.5*$pitch - 0.5}]
+set nets {S VDD D TAILTOP G CLKB}
+set offs [list S [expr {$wtsw/4}] D [expr {-$wtsw/4}] G $gpp]
+pairrow $utsw $ysw 1 $xs [expr {$ltsw/2 + 0.145}] $gpp $nets $nets [list $offs $offs] \
+    [list VDD [list -$xring $xring] TAILTOP [list -$xtop $xtop]]
+foreach x [list -$xring $xring] {via 1 $x [expr {$ysw + $wtsw/4}]}
+set nets {S TAILTOP D TAIL G CLKB}
+set offs [list S [expr {-$wtail/4}] D [expr {$wtail/4}] G $gpp]
+pairrow $utail $yt -1 $xs $sdp $gpp $nets $nets [list $offs $offs] [list TAILTOP [list -$xtop $xtop]]
+foreach x [list -$xtop $xtop] {
+    vwire m3 $x [expr {$yt + $wtail/4}] [expr {$ysw - $wtsw/4}]
+    via 2 $x [expr {$yt + $wtail/4}]
+    via 2 $x [expr {$ysw - $wtsw/4}]
+}
 
 # Input pair, common centroid
 set xs {}
@@ -339,8 +351,9 @@ pin CLK 3 m1 $xg [expr {($yin+$yip)/2}]
 stack 1 3 0 [expr {$yin-0.68}]
 vwire m3 0 [expr {$yin-0.68}] $ycb
 stack 2 4 0 $ycb
-vwire m4 0 $ycb [expr {$yt-$gpp}]
+vwire m4 0 $ycb [expr {$ysw+$gpp}]
 stack 2 4 0 [expr {$yt-$gpp}]
+stack 2 4 0 [expr {$ysw+$gpp}]
 
 # Output buffers
 foreach {s out index} {-1 OUTP 6 1 OUTN 7} {
