@@ -1,5 +1,4 @@
-# Comparator and SR latch, drawn with the kit's device generators.
-# Run in build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/comparator.tcl
+# Comparator and SR latch, drawn with the kit's device generators
 
 # Device sizes (um)
 set wpair 4.0;   set lpair 0.35;  # four units a side, 16 um
@@ -33,7 +32,7 @@ proc vwire {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$
 proc via {n x y {dir h}} {
     set h [dict get {1 0.13 2 0.14 3 0.16} $n]
     if {$dir == "v"} {
-        # on a narrow vertical strip: both metals stretched along it
+        # stretched along a narrow strip
         rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
         rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
         rect m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
@@ -58,7 +57,7 @@ proc pin {name index layer x y} {
 }
 proc sgn {x} {expr {$x < 0 ? -1 : 1}}
 
-# MOS unit; both gate pads are widened to the minimum m1 area
+# MOS unit, gate pads widened to the m1 minimum area
 proc mos {cell x y gp {orient 0}} {
     place $cell $x $y $orient
     foreach s {-1 1} {
@@ -70,7 +69,7 @@ proc mos {cell x y gp {orient 0}} {
     }
 }
 
-# Tap strip along y from x1 to x2: tap, li, mcon, m1, via1 and m2
+# Tap strip with li, m1 and m2 along it
 proc rail {type y x1 x2} {
     rect li $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}]
     rect ${type}sd [expr {$x1+0.18}] [expr {$y-0.085}] [expr {$x2-0.18}] [expr {$y+0.085}]
@@ -82,11 +81,11 @@ proc rail {type y x1 x2} {
     hwire m2 $y $x1 $x2 0.4
 }
 
-# One row of an interleaved pair. Units alternate first, second from the left;
-# sources take the outer strip, drains the inner one. Gates reach their track
-# from the pad on side s (+1 up, -1 down), directly or through an m1 stub.
-# The lower row is the upper one flipped with the two nets swapped, so each
-# pair of nets sees the same wiring.
+# One row of an interleaved pair
+# Units alternate first and second from the left. Sources take the outer strip and
+# drains the inner one, and gates reach their track from the pad on side s. The lower
+# row is the upper one flipped with the two nets swapped, which gives each pair of
+# nets the same wiring.
 proc pairrow {cell y s xs sd gp first second offsets exits} {
     set spans {}
     set k 0
@@ -113,14 +112,13 @@ proc pairrow {cell y s xs sd gp first second offsets exits} {
     }
 }
 
-# Dummy: strips and the outer gate pad joined on m1
+# Dummy, strips and outer gate pad joined
 proc dummy {cell x y s w sd gp} {
     mos $cell $x $y $gp
     rect m1 [expr {$x-$sd-0.115}] [expr {$y+$s*($w/2-0.6)}] [expr {$x+$sd+0.115}] [expr {$y+$s*($gp+0.115)}]
 }
 
-# Inverter column: rotated NMOS over rotated PMOS, sources out to the rails,
-# drains joined on m1 at x, gate joined on m1 at the PMOS pad's x
+# Inverter column, rotated NMOS over rotated PMOS
 proc column {ncell pcell x side yn yp wn wp ysn ysp {nsrc 1} {psrc 1} {drain 1}} {
     mos $ncell $x $yn [expr {$wn/2 + 0.275}] 90
     mos $pcell $x $yp [expr {$wp/2 + 0.32}] 90
@@ -156,16 +154,18 @@ load comparator
 snap internal
 
 # Rows, from the top (um)
-set sdp [expr {$lpair/2 + 0.145}]
-set gpp [expr {$wpair/2 + 0.32}]
-set rowp [expr {$gpp + 0.38}]
 set gstub 0.68
-set ysw [expr {-($gpp + 0.9)}]
-set yt [expr {$ysw - 2*$rowp}]
-set yp [expr {$yt - 2*$gpp - 1.0 - $rowp - $gstub}]
-set blockp [expr {$rowp + $gpp + $gstub}]
-set yl [expr {$yp - 2*$blockp - 1.8}]
-set ynb [expr {$yl - $blockp - 0.7}]
+set gpsw [expr {$wtsw/2 + 0.32}]
+set sdt [expr {$ltail/2 + 0.145}];  set gpt [expr {$wtail/2 + 0.32}]
+set sdp [expr {$lpair/2 + 0.145}];  set gpp [expr {$wpair/2 + 0.32}]
+set rowp [expr {$gpp + 0.38}];  set blockp [expr {$rowp + $gpp + $gstub}]
+set sdl [expr {$llatp/2 + 0.145}];  set gpl [expr {$wlatp/2 + 0.32}]
+set rowl [expr {$gpl + 0.38}];  set blockl [expr {$rowl + $gpl + $gstub}]
+set ysw [expr {-($gpsw + 0.9)}]
+set yt [expr {$ysw - $gpsw - $gpt - 0.76}]
+set yp [expr {$yt - $gpt - 1.0 - $rowp - $gpp - $gstub}]
+set yl [expr {$yp - $blockp - $blockl - 1.8}]
+set ynb [expr {$yl - $blockl - 0.7}]
 set yv1 [expr {$ynb - 1.0}]
 set sdn [expr {$llatn/2 + 0.145}]
 set gpn [expr {$wlatn/2 + 0.275}]
@@ -200,13 +200,13 @@ set xs {}
 for {set i 0} {$i < 4} {incr i} {lappend xs [expr {($i - 1.5)*$pitch}]}
 set xtop [expr {2.5*$pitch - 0.5}]
 set nets {S VDD D TAILTOP G CLKB}
-set offs [list S [expr {$wtsw/4}] D [expr {-$wtsw/4}] G $gpp]
-pairrow $utsw $ysw 1 $xs [expr {$ltsw/2 + 0.145}] $gpp $nets $nets [list $offs $offs] \
+set offs [list S [expr {$wtsw/4}] D [expr {-$wtsw/4}] G $gpsw]
+pairrow $utsw $ysw 1 $xs [expr {$ltsw/2 + 0.145}] $gpsw $nets $nets [list $offs $offs] \
     [list VDD [list -$xring $xring] TAILTOP [list -$xtop $xtop]]
 foreach x [list -$xring $xring] {via 1 $x [expr {$ysw + $wtsw/4}]}
 set nets {S TAILTOP D TAIL G CLKB}
-set offs [list S [expr {-$wtail/4}] D [expr {$wtail/4}] G $gpp]
-pairrow $utail $yt -1 $xs $sdp $gpp $nets $nets [list $offs $offs] [list TAILTOP [list -$xtop $xtop]]
+set offs [list S [expr {-$wtail/4}] D [expr {$wtail/4}] G $gpt]
+pairrow $utail $yt -1 $xs $sdt $gpt $nets $nets [list $offs $offs] [list TAILTOP [list -$xtop $xtop]]
 foreach x [list -$xtop $xtop] {
     vwire m3 $x [expr {$yt + $wtail/4}] [expr {$ysw - $wtsw/4}]
     via 2 $x [expr {$yt + $wtail/4}]
@@ -231,7 +231,7 @@ foreach s {1 -1} {
 }
 
 # Tail to pair
-# run past the lower DIN track so that DIP and DIN cross TAIL alike
+# The verticals run past the lower DIN track to load DIP and DIN alike.
 foreach x [list -$pitch $pitch] {
     vwire m3 $x [expr {$yt - $wtail/4}] [expr {$yp - $rowp - 0.3*$wpair - 0.6}]
     foreach y [list [expr {$yt - $wtail/4}] [expr {$yp+$rowp}] [expr {$yp-$rowp}]] {via 2 $x $y}
@@ -242,24 +242,26 @@ set xs {}
 for {set i 0} {$i < 8} {incr i} {lappend xs [expr {($i - 3.5)*$pitch}]}
 set la {S DIN D LP G LN}
 set lb {S DIP D LN G LP}
-set offs [list [list S [expr {$wlatp/8}] D [expr {3*$wlatp/8}] G $gpp] \
-              [list S [expr {-$wlatp/8}] D [expr {-3*$wlatp/8}] G [expr {$gpp+$gstub}]]]
+set offs [list [list S [expr {$wlatp/8}] D [expr {3*$wlatp/8}] G $gpl] \
+              [list S [expr {-$wlatp/8}] D [expr {-3*$wlatp/8}] G [expr {$gpl+$gstub}]]]
 set exits [list DIP -$xdp DIN $xdp LP -$xlp LN $xlp]
-pairrow $ulatp [expr {$yl+$rowp}] 1 $xs $sdp $gpp $la $lb $offs $exits
-pairrow $ulatp [expr {$yl-$rowp}] -1 $xs $sdp $gpp $lb $la $offs $exits
+pairrow $ulatp [expr {$yl+$rowl}] 1 $xs $sdl $gpl $la $lb $offs $exits
+pairrow $ulatp [expr {$yl-$rowl}] -1 $xs $sdl $gpl $lb $la $offs $exits
 foreach s {1 -1} {
     foreach x [list [expr {-4.5*$pitch}] [expr {4.5*$pitch}]] {
-        dummy $ulatp $x [expr {$yl+$s*$rowp}] $s $wlatp $sdp $gpp
-        set ytie [expr {$yl + $s*($rowp + $wlatp/2 + 0.1)}]
+        dummy $ulatp $x [expr {$yl+$s*$rowl}] $s $wlatp $sdl $gpl
+        set ytie [expr {$yl + $s*($rowl + $wlatp/2 + 0.1)}]
         hwire m1 $ytie $x [expr {[sgn $x]*$xring}] 0.23
     }
 }
 
-# Supply lines facing the outer gate tracks, so that both latch rows see the same
-foreach {y x} [list [expr {$yl+$blockp+0.7}] $xring [expr {$yn-$blockn-0.85}] $xlp] {
+# Supply shields
+# Each latch block has a supply line beyond both outer gate tracks, which keeps LP
+# and LN loaded alike and CLKB away from them.
+foreach {y x} [list [expr {$yl+$blockl+0.7}] $xring [expr {$yn-$blockn-0.85}] $xlp] {
     hwire m2 $y -$x $x 0.4
 }
-foreach x [list -$xring $xring] {via 1 $x [expr {$yl+$blockp+0.7}]}
+foreach x [list -$xring $xring] {via 1 $x [expr {$yl+$blockl+0.7}]}
 
 # Substrate taps under the core
 rail p $yv1 -13.0 13.0
@@ -296,11 +298,11 @@ foreach {x y xv} [list -$xrst $yrst1 -$xlp -$xrst $yrst2 -$xdp $xrst $yrst1 $xlp
     via 1 [expr {$x + [sgn $x]*$sd}] $y v
     hwire m2 $y [expr {$x + [sgn $x]*$sd}] $xv 0.38
     via 2 $xv $y
-    # right-hand gates take the lower pad, clear of the LN gate track
+    # The right-hand gates take the lower pad to stay clear of the LN gate track.
     via 1 $x [expr {$y - [sgn $x]*$gr}]
     via 2 $x [expr {$y - [sgn $x]*$gr}]
 }
-# both gate lines start above the upper switch, so LP and LN see the same CLKB wiring
+# Both gate lines start above the upper switches to give LP and LN the same CLKB wiring.
 foreach x [list -$xrst $xrst] {
     vwire m3 $x $ycb [expr {$yrst1 + $gr}]
     via 2 $x $ycb
@@ -309,7 +311,7 @@ hwire m2 $ycb -$xrst $xrst
 
 # Core verticals, drawn alike on both sides
 set ypr1 [expr {$yp+$rowp}];  set ypr2 [expr {$yp-$rowp}]
-set ylr1 [expr {$yl+$rowp}];  set ylr2 [expr {$yl-$rowp}]
+set ylr1 [expr {$yl+$rowl}];  set ylr2 [expr {$yl-$rowl}]
 set ynr1 [expr {$yn+$rown}];  set ynr2 [expr {$yn-$rown}]
 set dp [expr {0.3*$wpair}]
 set sl [expr {$wlatp/8}];  set dl [expr {3*$wlatp/8}]
@@ -319,9 +321,9 @@ dict set vias INP [list [expr {$ypr1+$gpp}] [expr {$ypr2-$gpp-$gstub}]]
 dict set vias INN [list [expr {$ypr1+$gpp+$gstub}] [expr {$ypr2-$gpp}]]
 dict set vias DIP [list [expr {$ypr1+$dp}] [expr {$ypr2+$dp}] [expr {$ylr1-$sl}] [expr {$ylr2-$sl}] $yrst2]
 dict set vias DIN [list [expr {$ypr1-$dp}] [expr {$ypr2-$dp}] [expr {$ylr1+$sl}] [expr {$ylr2+$sl}] $yrst2]
-dict set vias LP [list [expr {$ylr1+$dl}] [expr {$ylr1+$gpp+$gstub}] [expr {$ylr2+$dl}] [expr {$ylr2-$gpp}] \
+dict set vias LP [list [expr {$ylr1+$dl}] [expr {$ylr1+$gpl+$gstub}] [expr {$ylr2+$dl}] [expr {$ylr2-$gpl}] \
                       $ynr1 [expr {$ynr1+$gpn+$gstub}] [expr {$ynr2+$dn}] [expr {$ynr2-$gpn}] $yrst1 [expr {$yin-0.5}]]
-dict set vias LN [list [expr {$ylr1-$dl}] [expr {$ylr1+$gpp}] [expr {$ylr2-$dl}] [expr {$ylr2-$gpp-$gstub}] \
+dict set vias LN [list [expr {$ylr1-$dl}] [expr {$ylr1+$gpl}] [expr {$ylr2-$dl}] [expr {$ylr2-$gpl-$gstub}] \
                       [expr {$ynr1-$dn}] [expr {$ynr1+$gpn}] $ynr2 [expr {$ynr2-$gpn-$gstub}] $yrst1 [expr {$yin-0.5}]]
 foreach {p n x} [list INP INN $xin DIP DIN $xdp LP LN $xlp] {
     set ys [concat [dict get $vias $p] [dict get $vias $n]]
@@ -351,9 +353,9 @@ pin CLK 3 m1 $xg [expr {($yin+$yip)/2}]
 stack 1 3 0 [expr {$yin-0.68}]
 vwire m3 0 [expr {$yin-0.68}] $ycb
 stack 2 4 0 $ycb
-vwire m4 0 $ycb [expr {$ysw+$gpp}]
-stack 2 4 0 [expr {$yt-$gpp}]
-stack 2 4 0 [expr {$ysw+$gpp}]
+vwire m4 0 $ycb [expr {$ysw+$gpsw}]
+stack 2 4 0 [expr {$yt-$gpt}]
+stack 2 4 0 [expr {$ysw+$gpsw}]
 
 # Output buffers
 foreach {s out index} {-1 OUTP 6 1 OUTN 7} {
@@ -374,13 +376,14 @@ foreach x {-7.2 7.2} {
     via 2 $x $yd2
 }
 
+# Ports
 pin VDD 1 m2 0 0
 pin VSS 2 m2 0 $yv1
 pin INP 4 m3 -$xin $ypr2
 pin INN 5 m3 $xin $ypr2
 save comparator
 
-# SR latch: two NOR gates and two output inverters in one row of columns
+# SR latch, one row of columns
 load sr_latch
 snap internal
 set ysn 1.0;  set yn 0;  set yp -3.0;  set ysp -4.0
@@ -422,7 +425,7 @@ pin QB 6 m1 $x5 -2.0
 save sr_latch
 writeall force
 
-# GDS for the documentation picture; sign-off reads the .mag files
+# GDS for the picture only, as sign-off reads the .mag files
 load comparator
 gds write comparator.gds
 quit -noprompt
