@@ -78,3 +78,36 @@ requires exactly one library, renames it, and fails when Verilator fails.
 **The reset test counted 31 unknown outputs over the whole run.** An `int x = f();` inside a
 named block of an `always` is a static initialisation, done once at time 0. The variable is now
 declared and then assigned.
+
+## Layout
+
+**Reset drains shorted LP, LN, DIP and DIN to VSS.** The first draw took each reset switch's
+drain wire from the inner strip, which the VSS track of its latch NMOS row also reached, and
+LVS found one net in place of five. The drains now take the outer strip, towards the verticals.
+
+**DIP and DIN were 0.22 fF apart in the first extraction.** DIP carried 35.97 fF of wiring and
+DIN 35.75 fF (`signoff extract signoff/comparator.toml`, 2026-12-20). The two TAIL verticals
+stopped at the lower pair row, so they crossed both DIP tracks but only one DIN track. They now
+run past the lower DIN track, which brought the difference to 0.10 fF.
+
+**The drawn comparator decided -1 mV wrongly at tt_27C_1v80.** With DIP and DIN, and LP and
+LN, within 0.1 fF of each other, the second decision of the delay bench still went to OUTP at
+0 V and 0.25 V common mode (`signoff sim signoff/adc.toml comparator_delay --corner tt_27C_1v80`,
+2026-12-20). A scratch bisection of the input at 0 V common mode gave an offset of -1.46 mV on
+the extracted netlist, 0.01 mV with no wiring capacitance, and 0.01 mV with every wiring
+capacitor averaged with its mirror image. The cause was therefore where the capacitance sat, not
+how much there was. LN had 0.05 fF more coupling than LP to CLKB, which swings the whole supply
+at the clock edge. The likely source was the CLKB track under the latch NMOS, 0.66 um from the
+LN gate track and 1.34 um from the LP one. Leaving out the CLK and CLKB capacitors alone moved
+the offset to -0.52 mV, and the remainder was not traced further. Each latch block now has a
+supply line at the same distance beyond both outer gate tracks, CLKB lies beyond the lower one,
+and both reset gate lines start above the upper switches. The same bisection now gives
+-0.07 mV, and the delay bench decides both ways at all four common modes at tt_27C_1v80.
+
+**The estimated wire loads were about twelve times low.** The schematic carried 3 fF on each of
+DIP, DIN, LP and LN. The drawn core has 36.0 fF on DIP, 35.9 fF on DIN, 37.5 fF on LP and
+37.4 fF on LN, couplings between them included (`signoff extract`, 2026-12-20). The worst delay
+at ss_n40C_1v62 rose from 2.85 ns to 3.67 ns at 0.75 V, within the row's 8 ns
+(`signoff sim signoff/comparator.toml comparator_delay --corner ss_n40C_1v62`, 2026-12-20, on
+the layout before the tail switch was added). The noise and offset rows have not been run on the
+extracted netlist yet.
