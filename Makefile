@@ -5,7 +5,7 @@ CONFIG ?= signoff/adc.toml
 BENCH ?= converter
 CORNER ?= tt_27C_1v80
 
-CELLS := comparator sr_latch clock_gate bootstrap_switch dac_switch buffer_chain
+CELLS := comparator sr_latch clock_gate bootstrap_switch top_clamp dac_switch buffer_chain
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists cosim test sim check clean

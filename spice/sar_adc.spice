@@ -1,8 +1,8 @@
 * sar_adc: analog core of the 10-bit SAR ADC
-* Leaf cells (bootstrap_switch, comparator, sr_latch, clock_gate, and the
+* Leaf cells (bootstrap_switch, top_clamp, comparator, sr_latch, clock_gate, and the
 * dac_switch and buffer_chain inside cdac) come from the xschem netlists.
 
-.subckt sar_adc VDD VSS VREF INP INN CLK SAMPLE COMPARE
+.subckt sar_adc VDD VSS VREF INP INN CLK RST_N SAMPLE COMPARE
 + DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 Q QB
 
@@ -13,6 +13,11 @@ xsample_n VDD VSS SAMPLE INN TOP_N bootstrap_switch
 * arrays
 xarray_p VDD VREF VSS TOP_P DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
 xarray_n VDD VREF VSS TOP_N DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 cdac
+
+* top plates held at VSS in reset
+* RST_N is the converter's own reset input, not the register's released copy, so the clamp
+* is on from the first moment of a reset and through the supply and reference ramps.
+xclamp VDD VSS RST_N TOP_P TOP_N top_clamp
 
 * comparator and decision latch
 xgate VDD VSS CLK COMPARE COMP_CLK clock_gate

@@ -39,6 +39,10 @@ def frame_starts(first, count):
     return first + FRAME * np.arange(count)
 
 
+def pwl(times, values):
+    return " ".join(f"{time:.4e} {value:.6f}" for time, value in zip(times, values))
+
+
 def deck(header, netlist, folder, vdd, vref, first_frame):
     """The converter deck: supplies, sources, the core and the logic."""
     levels = np.array(LEVELS_LSB) * LSB
@@ -51,15 +55,10 @@ def deck(header, netlist, folder, vdd, vref, first_frame):
         minus += [minus[-1], 0.75 - level / 2]
     stop = first_frame + FRAME * (len(levels) + 1) + 20e-9
 
-    def pwl(values):
-        return " ".join(f"{t:.4e} {v:.6f}" for t, v in zip(times, values))
-
-    bits = " ".join(f"d{bit}" for bit in range(9, -1, -1))
+    saved = "v(xadc.top_p) v(xadc.top_n) v(valid) " + " ".join(f"v(d{bit})" for bit in range(9, -1, -1)) \
+        + " i(vsupply) i(vreference)"
     return f"""* converter bench
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT}/spice/cdac.spice"
-.include "{ROOT}/spice/sar_adc.spice"
+{include_lines(header, netlist)}
 
 * supplies and reference
 vsupply vdd_src 0 pwl(0 0 {RAMP:.3e} {vdd})
@@ -68,39 +67,77 @@ vreference vref_src 0 pwl(0 0 {RAMP:.3e} {vref})
 rreference vref_src vref 10
 
 * inputs, 200 ohm per side
-vin_p inp_src 0 pwl({pwl(plus)})
-vin_n inn_src 0 pwl({pwl(minus)})
+vin_p inp_src 0 pwl({pwl(times, plus)})
+vin_n inn_src 0 pwl({pwl(times, minus)})
 rin_p inp_src inp 200
 rin_n inn_src inn 200
-
-* bench clock, 50 ohm
-vclock clk_src 0 pulse(0 {vdd} {PERIOD / 2:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
-rclock clk_src clk 50
 
 * reset, released after the supply ramp
 vreset rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {vdd})
 rreset rst_src rst_n 50
 
-xadc vdd 0 vref inp inn clk sample compare
+{core_lines(vdd)}
+
+.save {saved}
+.tran 0.1n {stop:.4e}
+
+{control_lines(folder / "converter.txt", saved)}
+"""
+
+
+def include_lines(header, netlist):
+    return "\n".join(f'.include "{path}"' for path in (header, netlist, ROOT / "spice/cdac.spice",
+                                                       ROOT / "spice/sar_adc.spice"))
+
+
+def core_lines(vdd):
+    """The bench clock, the analog core and the SAR register, on rst_n, inp and inn."""
+    return f"""* bench clock, 50 ohm
+vclock clk_src 0 pulse(0 {vdd} {PERIOD / 2:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
+rclock clk_src clk 50
+
+xadc vdd 0 vref inp inn clk rst_n sample compare
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q qb sar_adc
 
-{logic_lines()}
+{logic_lines()}"""
 
-.save v(xadc.top_p) v(xadc.top_n) v(valid) {' '.join(f'v({b})' for b in bits.split())} i(vsupply) i(vreference)
-.tran 0.1n {stop:.4e}
 
-.control
+def control_lines(table, saved):
+    return f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata {folder}/converter.txt v(xadc.top_p) v(xadc.top_n) v(valid) {' '.join(f'v({b})' for b in bits.split())} i(vsupply) i(vreference)
+wrdata {table} {saved}
 quit
 .endc
-.end
-"""
+.end"""
+
+
+def settings():
+    """Folder, header, netlist, VDD and VREF of this signoff run."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF")
+               if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+
+
+def simulate(folder, name, text):
+    """Run one deck in ngspice and return the table it wrote to NAME.txt."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
+    if done.returncode != 0 or trouble:
+        raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
+    return read_table(folder / f"{name}.txt")
 
 
 def logic_lines():
@@ -159,25 +196,8 @@ def average(table, name, start, stop):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF")
-               if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-
-    path = folder / "converter.sp"
-    path.write_text(deck(header, netlist, folder, vdd, vref, FIRST_FRAME))
-    log = folder / "converter.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
-    if done.returncode != 0 or trouble:
-        raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
-
-    table = read_table(folder / "converter.txt")
+    folder, header, netlist, vdd, vref = settings()
+    table = simulate(folder, "converter", deck(header, netlist, folder, vdd, vref, FIRST_FRAME))
     starts = frame_starts(FIRST_FRAME, len(LEVELS_LSB) + 1)
     # Frame k's code is on data[9:0] from the start of frame k+1.
     codes = codes_at(table, starts[1:] + 10e-9, vdd)
