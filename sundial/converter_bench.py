@@ -213,7 +213,8 @@ def main():
     charge = -average(table, "i(vreference)", *span) * (span[1] - span[0]) / conversions
     # Top plates while the arrays return to VREF and the inputs are tracked
     # (cycles 0 to 5), against the higher of the old and the new input. The
-    # first frame is left out: before it the top plates float while VREF ramps.
+    # first frame has no old input (its top plates come up from the reset clamp),
+    # and the start-up bench covers it.
     peak, excess = 0.0, -np.inf
     for frame in range(1, len(LEVELS_LSB)):
         window = (table["time"] >= starts[frame]) & (table["time"] < starts[frame] + 6 * PERIOD)
