@@ -26,7 +26,8 @@ xsn vdd 0 sample inn topn bootstrap_switch
 xdacp vdd vref 0 topp msb 0 0 0 0 0 0 0 0 cdac
 xdacn vdd vref 0 topn 0 0 0 0 0 0 0 0 0 cdac
 
-* comparator on the top plates, in reset while the banks settle
+* top-plate clamp, released, and the comparator on the top plates, in reset while the banks settle
+xclamp vdd 0 vdd topp topn top_clamp
 xcomparator vdd 0 0 topp topn outp outn comparator
 xlatch vdd 0 outp outn q qb sr_latch
 
@@ -35,12 +36,14 @@ xlatch vdd 0 outp outn q qb sr_latch
 * 0.2 ns edge, for the register's clock-to-output and the logic's output stage.
 vmsb msb 0 pwl(0 0 {edge+tq} 0 {edge+tq+tr} {vdd})
 
-* capacitance of one top plate at 0.75 V: array, wiring, a sampler in hold and a comparator in reset
+* capacitance of one top plate at 0.75 V: array, wiring, a sampler in hold, a released clamp and a
+* comparator in reset
 vfixture vdd_fixture 0 {vdd}
 vref_fixture vref_fixture 0 {vref}
 vfixture_input input_fixture 0 0.75
 xarray_fixture vdd_fixture vref_fixture 0 top_fixture 0 0 0 0 0 0 0 0 0 cdac
 xsampler_fixture vdd_fixture 0 0 input_fixture top_fixture bootstrap_switch
+xclamp_fixture vdd_fixture 0 vdd_fixture top_fixture input_fixture top_clamp
 xcomparator_fixture vdd_fixture 0 0 top_fixture input_fixture outp_fixture outn_fixture comparator
 vtop_fixture top_fixture 0 dc 0.75 ac 1
 xunit unit_fixture 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1

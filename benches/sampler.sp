@@ -12,10 +12,11 @@ vreference vref_source 0 pwl(0 0 20n {vref})
 rreference vref_source vref 10
 
 * inputs
-* The N input rises after the supplies, so that the floating top plates start near 0 V. Both
-* swap halfway through the hold of frames 0 to 2 and stay put through frame 3.
-vinp inp_source 0 pwl(0 0 {t0+10*tc} 0 {t0+10*tc+1n} 1.5 {t0+26*tc} 1.5 {t0+26*tc+1n} 0 {t0+42*tc} 0 {t0+42*tc+1n} 1.5)
-vinn inn_source 0 pwl(0 0 50n 0 51n 1.5 {t0+10*tc} 1.5 {t0+10*tc+1n} 0 {t0+26*tc} 0 {t0+26*tc+1n} 1.5 {t0+42*tc} 1.5 {t0+42*tc+1n} 0)
+* The N input rises after the supplies, so that the floating top plates start near 0 V and frame 0
+* samples 0 V after 1.5 V on the N side. Both inputs swap halfway through the hold of frame 0, so
+* frame 1 does the same on the P side, and stay put while frame 1 holds for the droop.
+vinp inp_source 0 pwl(0 0 {t0+10*tc} 0 {t0+10*tc+1n} 1.5)
+vinn inn_source 0 pwl(0 0 50n 0 51n 1.5 {t0+10*tc} 1.5 {t0+10*tc+1n} 0)
 rinp inp_source inp 200
 rinn inn_source inn 200
 
@@ -28,62 +29,63 @@ xsn vdd 0 sample inn topn bootstrap_switch
 xdacp vdd vref 0 topp dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 cdac
 xdacn vdd vref 0 topn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
 
-* comparator on the top plates, held in reset
+* top-plate clamp, released, and the comparator on the top plates, held in reset
+xclamp vdd 0 vdd topp topn top_clamp
 xcomparator vdd 0 0 topp topn outp outn comparator
 xlatch vdd 0 outp outn q qb sr_latch
 
 * conversion steps
-* The higher side switches bank k at cycle 15-k of frames 1 and 3 (P) or 0 and 2 (N),
-* 2 ns after the register edge, and every bank returns to VREF at the next cycle 0.
-vdp8 dp8 0 pulse(0 {vdd} {t0+23*tc+tq} {tr} {tr} {9*tc-tr} {32*tc})
-vdp7 dp7 0 pulse(0 {vdd} {t0+24*tc+tq} {tr} {tr} {8*tc-tr} {32*tc})
-vdp6 dp6 0 pulse(0 {vdd} {t0+25*tc+tq} {tr} {tr} {7*tc-tr} {32*tc})
-vdp5 dp5 0 pulse(0 {vdd} {t0+26*tc+tq} {tr} {tr} {6*tc-tr} {32*tc})
-vdp4 dp4 0 pulse(0 {vdd} {t0+27*tc+tq} {tr} {tr} {5*tc-tr} {32*tc})
-vdp3 dp3 0 pulse(0 {vdd} {t0+28*tc+tq} {tr} {tr} {4*tc-tr} {32*tc})
-vdp2 dp2 0 pulse(0 {vdd} {t0+29*tc+tq} {tr} {tr} {3*tc-tr} {32*tc})
-vdp1 dp1 0 pulse(0 {vdd} {t0+30*tc+tq} {tr} {tr} {2*tc-tr} {32*tc})
-vdp0 dp0 0 pulse(0 {vdd} {t0+31*tc+tq} {tr} {tr} {1*tc-tr} {32*tc})
-vdn8 dn8 0 pulse(0 {vdd} {t0+7*tc+tq} {tr} {tr} {9*tc-tr} {32*tc})
-vdn7 dn7 0 pulse(0 {vdd} {t0+8*tc+tq} {tr} {tr} {8*tc-tr} {32*tc})
-vdn6 dn6 0 pulse(0 {vdd} {t0+9*tc+tq} {tr} {tr} {7*tc-tr} {32*tc})
-vdn5 dn5 0 pulse(0 {vdd} {t0+10*tc+tq} {tr} {tr} {6*tc-tr} {32*tc})
-vdn4 dn4 0 pulse(0 {vdd} {t0+11*tc+tq} {tr} {tr} {5*tc-tr} {32*tc})
-vdn3 dn3 0 pulse(0 {vdd} {t0+12*tc+tq} {tr} {tr} {4*tc-tr} {32*tc})
-vdn2 dn2 0 pulse(0 {vdd} {t0+13*tc+tq} {tr} {tr} {3*tc-tr} {32*tc})
-vdn1 dn1 0 pulse(0 {vdd} {t0+14*tc+tq} {tr} {tr} {2*tc-tr} {32*tc})
-vdn0 dn0 0 pulse(0 {vdd} {t0+15*tc+tq} {tr} {tr} {1*tc-tr} {32*tc})
+* The higher side switches bank k at cycle 15-k, N in frame 0 and P in frame 1, 2 ns after the
+* register edge, and every bank returns to VREF at the next cycle 0.
+vdp8 dp8 0 pwl(0 0 {t0+23*tc+tq} 0 {t0+23*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp7 dp7 0 pwl(0 0 {t0+24*tc+tq} 0 {t0+24*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp6 dp6 0 pwl(0 0 {t0+25*tc+tq} 0 {t0+25*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp5 dp5 0 pwl(0 0 {t0+26*tc+tq} 0 {t0+26*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp4 dp4 0 pwl(0 0 {t0+27*tc+tq} 0 {t0+27*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp3 dp3 0 pwl(0 0 {t0+28*tc+tq} 0 {t0+28*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp2 dp2 0 pwl(0 0 {t0+29*tc+tq} 0 {t0+29*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp1 dp1 0 pwl(0 0 {t0+30*tc+tq} 0 {t0+30*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdp0 dp0 0 pwl(0 0 {t0+31*tc+tq} 0 {t0+31*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
+vdn8 dn8 0 pwl(0 0 {t0+7*tc+tq} 0 {t0+7*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn7 dn7 0 pwl(0 0 {t0+8*tc+tq} 0 {t0+8*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn6 dn6 0 pwl(0 0 {t0+9*tc+tq} 0 {t0+9*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn5 dn5 0 pwl(0 0 {t0+10*tc+tq} 0 {t0+10*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn4 dn4 0 pwl(0 0 {t0+11*tc+tq} 0 {t0+11*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn3 dn3 0 pwl(0 0 {t0+12*tc+tq} 0 {t0+12*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn2 dn2 0 pwl(0 0 {t0+13*tc+tq} 0 {t0+13*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn1 dn1 0 pwl(0 0 {t0+14*tc+tq} 0 {t0+14*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
+vdn0 dn0 0 pwl(0 0 {t0+15*tc+tq} 0 {t0+15*tc+tq+tr} {vdd} {t0+16*tc+tq-tr} {vdd} {t0+16*tc+tq} 0)
 
-* on-resistance at five input levels, each switch tracking with 10 mV across its own load source
-.subckt ron_fixture vdd sample level=0
-vinput input_source 0 {level}
-rinput input_source in 200
-xswitch vdd 0 sample in out bootstrap_switch
-voutput out 0 {level+0.01}
-.ends
-vsample_ron sample_ron_source 0 pwl(0 0 40n 0 {40n+tr} {vdd})
+* on-resistance at five input levels
+* One switch with 10 mV across it samples each level in turn, for 156 ns as in a conversion, and
+* is read at the end of each track. The level steps while the switch is off.
+vsample_ron sample_ron_source 0 pulse(0 {vdd} 40n {tr} {tr} {156n-tr} 200n)
 rsample_ron sample_ron_source sample_ron 50
-x0 vdd sample_ron ron_fixture level=0
-x1 vdd sample_ron ron_fixture level=0.375
-x2 vdd sample_ron ron_fixture level=0.75
-x3 vdd sample_ron ron_fixture level=1.125
-x4 vdd sample_ron ron_fixture level=1.5
+vron_input ron_input_source 0 pwl(0 0 210n 0 211n 0.375 410n 0.375 411n 0.75 610n 0.75 611n 1.125 810n 1.125 811n 1.5)
+rron_input ron_input_source ron_in 200
+xron vdd 0 sample_ron ron_in ron_out bootstrap_switch
+vron_output ron_out 0 pwl(0 0.01 210n 0.01 211n 0.385 410n 0.385 411n 0.76 610n 0.76 611n 1.135 810n 1.135 811n 1.51)
+
+* Tight truncation and Newton tolerances let the step grow to 0.5 ns where nothing moves. The
+* droop is a few microvolts of charge left after nine bank steps, and with the default tolerances
+* it moved by several microvolts with the step limit.
+.options trtol=1 reltol=1e-4
 
 .control
 set num_threads=1
-save inn inp sample topn topp vdd xsn.boost_high xsn.boost_low xsn.delay xsn.discharge xsn.gate xsn.gate_control xsn.nand_mid xsn.sample_buf xsn.sample_late xsn.sample_late_n xsn.sample_n xsp.boost_high xsp.boost_low xsp.delay xsp.discharge xsp.gate xsp.gate_control xsp.nand_mid xsp.sample_buf xsp.sample_late xsp.sample_late_n xsp.sample_n x0.in x0.out x1.in x1.out x2.in x2.out x3.in x3.out x4.in x4.out i(v.x0.voutput) i(v.x1.voutput) i(v.x2.voutput) i(v.x3.voutput) i(v.x4.voutput)
-tran 0.05n 2120n
+save inn inp sample topn topp vdd xsn.boost_high xsn.boost_low xsn.delay xsn.discharge xsn.gate xsn.gate_control xsn.nand_mid xsn.sample_buf xsn.sample_late xsn.sample_late_n xsn.sample_n xsp.boost_high xsp.boost_low xsp.delay xsp.discharge xsp.gate xsp.gate_control xsp.nand_mid xsp.sample_buf xsp.sample_late xsp.sample_late_n xsp.sample_n ron_in ron_out i(vron_output)
+tran 0.05n 1120n 0 0.5n
 
-* droop of frame 3
+* droop of frame 1
 * The held value is taken once the sampling edge has settled and before the first bank step,
 * while the top plate still sits at its input and leaks nothing. It is compared with the value
 * 13 ns after the arrays return to VREF. The coarse value is taken off first, because a measure
 * keeps only seven digits.
 let difference = v(topp) - v(topn)
-meas tran held_coarse find difference at=1815n
+meas tran held_coarse find difference at=815n
 let residual = 1000*(difference - held_coarse)
-meas tran held find residual at=1815n
-meas tran returned find residual at=2115n
+meas tran held find residual at=815n
+meas tran returned find residual at=1115n
 let droop_mv = abs(held - returned)
 print droop_mv
 
@@ -187,9 +189,9 @@ let stress_ratio = worst/supply
 print stress_ratio
 
 * on-resistance at 0, 0.375, 0.75, 1.125 and 1.5 V
-foreach level 0 1 2 3 4
-  let resistance = (v(x{$level}.out) - v(x{$level}.in))/(-i(v.x{$level}.voutput))
-  meas tran ron_ohm find resistance at=1000n
+let resistance = (v(ron_out) - v(ron_in))/(-i(vron_output))
+foreach time 195n 395n 595n 795n 995n
+  meas tran ron_ohm find resistance at=$time
 end
 .endc
 

@@ -23,7 +23,7 @@ C {lab_pin.sym} -1340 -280 0 1 {name=l5 lab=sample_n}
 C {lab_pin.sym} -1380 -250 0 0 {name=l6 lab=SAMPLE}
 C {lab_pin.sym} -1340 -220 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -1340 -250 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1360 -100 0 0 {name=Mbuffer_p L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -1360 -100 0 0 {name=Mbuffer_p L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -1340 -70 0 1 {name=l9 lab=sample_buf}
 C {lab_pin.sym} -1380 -100 0 0 {name=l10 lab=sample_n}
 C {lab_pin.sym} -1340 -130 0 1 {name=l11 lab=VDD}
@@ -34,6 +34,7 @@ C {lab_pin.sym} -1380 0 0 0 {name=l14 lab=sample_n}
 C {lab_pin.sym} -1340 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -1340 0 0 1 {name=l16 lab=VSS}
 T {the first stage drives FO4, which keeps overshoot from the sharp SAMPLE edge small} -1258 -60 0 0 0.2 0.2 {}
+T {hvt on the PMOS that are off through hold, against 200 nA per um of leakage at ff, 125 C} -1258 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1360 150 0 0 {name=Cbuffer model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1360 120 0 1 {name=l17 lab=sample_buf}
 C {lab_pin.sym} -1360 180 0 1 {name=l18 lab=VSS}
@@ -53,7 +54,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -425 -130 0 0 {name=Cdelay1 model=cap_mim_m3_1
 C {lab_pin.sym} -425 -160 0 1 {name=l27 lab=delay}
 C {lab_pin.sym} -425 -100 0 1 {name=l28 lab=VSS}
 T {20 fF} -365 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -425 0 0 0 {name=Mdelay2_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -425 0 0 0 {name=Mdelay2_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -405 30 0 1 {name=l29 lab=sample_late}
 C {lab_pin.sym} -445 0 0 0 {name=l30 lab=delay}
 C {lab_pin.sym} -405 -30 0 1 {name=l31 lab=VDD}

@@ -10,7 +10,7 @@ C {ipin.sym} -560 -500 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -560 -470 0 0 {name=p4 lab=EN}
 C {opin.sym} -560 -440 0 0 {name=p5 lab=OUT}
 T {enable inverter} -200 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -340 0 0 {name=Menp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -100 -340 0 0 {name=Menp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -80 -370 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -120 -340 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} -80 -310 0 0 {name=l3 lab=ENB}
@@ -21,12 +21,12 @@ C {lab_pin.sym} -120 -220 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} -80 -190 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -80 -220 0 0 {name=l8 lab=VSS}
 T {OUT = NOR(CLK, ENB)} 400 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -340 0 0 {name=Mgatepa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -340 0 0 {name=Mgatepa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 -370 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 480 -340 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 520 -310 0 0 {name=l11 lab=GATEM}
 C {lab_pin.sym} 520 -340 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -220 0 0 {name=Mgatepb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -220 0 0 {name=Mgatepb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 -250 0 0 {name=l13 lab=GATEM}
 C {lab_pin.sym} 480 -220 0 0 {name=l14 lab=CLK}
 C {lab_pin.sym} 520 -190 0 0 {name=l15 lab=OUT}
@@ -49,3 +49,4 @@ C {lab_pin.sym} 920 -270 0 0 {name=l26 lab=VSS}
 C {capa.sym} 1000 -300 0 0 {name=Cwout m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 -330 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 1000 -270 0 0 {name=l28 lab=VSS}
+T {PMOS in hvt, against 200 nA per um of leakage at ff, 125 C} -560 -380 0 0 0.2 0.2 {}
