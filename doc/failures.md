@@ -69,6 +69,43 @@ rises. The converter bench leaves the first frame out of its top-plate figures f
 **A droop of 1 uV printed as 0.** A measure keeps only seven digits. The benches now subtract a
 coarse value first and measure the residual.
 
+**Analog power doubled at ff_125C_1v98 (117.7 uW against 56.9 uW at tt_27C_1v80).** We held
+the converter in reset at ff_125C_1v98 and read every device's current after the ramps (scratch
+run, 580 to 600 ns, 2026-12-20). It drew 25.6 uA from VDD. Apart from the comparator's tail and
+pair (9.4 uA through its reset devices), regular-threshold PMOS of 0.15 um length leaked about
+200 nA per um wherever they were off: the buffer chains (4.2 uA per array, 1.6 uA in bank 8's
+alone), the sampler's input buffer (0.56 uA each), the sampler's delay stage (0.14 uA each) and
+the clock gate's NOR (0.17 uA). Those PMOS are now pfet_01v8_hvt, which leaks about 1 nA per um
+there and is 15 to 20% weaker. The same run now draws 15.7 uA (31 uW against 51 uW).
+
+**A longer sampler gate device overstressed the sampler at ss_n40C_1v62.** The lvt gate device
+of each sampler idles at zero gate voltage through hold and leaks 2.5 uA at ff_125C_1v98. At
+L = 0.5 and W = 5.4 it leaks about a third of that, but its threshold rises with length and the
+boosted gate was left behind at turn-off: the sampler bench read 1.081 x VDD at ss_n40C_1v62
+(scratch run, 2026-12-20). The device is back at 4/0.35, and its leakage (9.8 uW for both
+samplers) stays in the hot power.
+
+**Sampler bench took six minutes a corner.** It ran four frames at a fixed 0.05 ns step with
+five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V after 0 V in
+frame 0, the P side in frame 1, which also holds for the droop), one fixture that samples each
+level in turn for 156 ns, and tighter truncation and Newton tolerances with steps of up to
+0.5 ns. At the default tolerances a larger step moved the droop by up to 0.07 mV and the stress
+by 0.02 x VDD. The tighter ones also follow the overshoot of gate_control above VDD more closely, so
+the stress at ss_n40C_1v62 rose from 1.035 to 1.041 with the same schematic. Figures, each from
+`signoff sim signoff/adc.toml sampler --samples 0 -j 1` on 2026-12-20:
+
+| Corner | Deck | Schematic | Time | Droop | Stress | On-resistance, 0 to 1.5 V |
+|---|---|---|---|---|---|---|
+| ff_125C_1v98 | four frames | first cut | 5 min 57 s | 0.0107 mV | 1.0316 | 125 to 141 ohm |
+| ff_125C_1v98 | two frames | first cut | 22 s | 0.0093 mV | 1.0297 | 127 to 133 ohm |
+| ff_125C_1v98 | two frames | hvt and clamp | 22 s | 0.0104 mV | 1.0283 | 128 to 133 ohm |
+| ss_n40C_1v62 | four frames | first cut | 6 min 7 s | 0.00005 mV | 1.0353 | 103 to 105 ohm |
+| ss_n40C_1v62 | two frames | first cut | 32 s | 0.0005 mV | 1.0407 | 103 to 105 ohm |
+| ss_n40C_1v62 | two frames | hvt and clamp | 25 s | 0.0003 mV | 1.0394 | 103 to 105 ohm |
+
+The old fixtures had tracked for 960 ns when they were read, the new one for 155 ns, as in a
+conversion, which flattens the on-resistance at the top of the range at ff_125C_1v98.
+
 ## SAR logic
 
 **vlnggen wrote a hidden library and reported success after a Verilator failure.** It names its
@@ -78,3 +115,14 @@ requires exactly one library, renames it, and fails when Verilator fails.
 **The reset test counted 31 unknown outputs over the whole run.** An `int x = f();` inside a
 named block of an `always` is a static initialisation, done once at time 0. The variable is now
 declared and then assigned.
+
+## Power-up
+
+**Top plates lifted to 3.0 V when VREF ramped with the inputs present.** In reset SAMPLE is low
+and nothing held the top plates, so leakage brings them to the inputs, and the VREF ramp then
+lifts each by 1.5 V. The start-up bench without a clamp (scratch run at tt_27C_1v80,
+2026-12-20) took TOP_P from 1.50 V to 3.00 V and read a stress ratio of 1.68, across TOP_P and
+the main switch's p-well. Tracking in reset would not hold them, because the boot capacitor
+charges only while SAMPLE is low. Both top plates are now clamped to VSS in reset by
+`top_clamp`, which is released with RST_N. With it the same bench reads 1.0325 at tt_27C_1v80,
+which normal sampling sets, and the top plates stay under 0.11 V while VREF ramps.
