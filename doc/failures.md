@@ -126,3 +126,12 @@ the main switch's p-well. Tracking in reset would not hold them, because the boo
 charges only while SAMPLE is low. Both top plates are now clamped to VSS in reset by
 `top_clamp`, which is released with RST_N. With it the same bench reads 1.0325 at tt_27C_1v80,
 which normal sampling sets, and the top plates stay under 0.11 V while VREF ramps.
+
+**Top plate at 1.78 V during the VDD ramp at ss_n40C_1v62 (stress ratio 1.10).** With VREF
+still at 0 V the bank switches' PMOS have no gate drive, so the bottom plates float, and the
+bank switches' n-wells on VDD lifted them, and the top plates, by about 0.3 V per volt of VDD.
+At -40 C the clamp's inverter gives its gate no drive until VDD is near 0.9 V, so TOP_P rose
+from 1.50 V to 1.78 V first (`signoff sim signoff/adc.toml startup --corner ss_n40C_1v62`,
+2026-12-20). An lvt clamp and inverter moved that peak by 0.04 V only (scratch runs). The
+bank-switch PMOS now have their n-well on VREF, which cuts the coupling to about 0.17 V per volt, and the same run
+reads a peak of 1.66 V and a stress ratio of 1.038, set by normal sampling again.
