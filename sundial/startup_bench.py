@@ -23,8 +23,8 @@ RESET_HOLD = 8 * PERIOD
 START_INPUT = 1.5
 RESET_INPUT = -1.4
 
-# A noiseless run repeats its codes, so the first conversion may differ from a settled one by
-# a decision at most.
+# A noiseless run repeats its codes, so a first conversion more than this from a settled one of
+# the same input is wrong.
 CODE_TOLERANCE = 2
 
 STRESS_CELLS = ("bootstrap_switch", "top_clamp")
@@ -209,8 +209,14 @@ def main():
     print(f"top_plate_peak_v = {peak:.4f}")
     print(f"top_plate_startup_peak_v = {startup_peak:.4f}")
 
-    # The settled codes must sit near the nominal ones, within the range budget (gain down to
-    # 1.43/1.5) and a few LSB.
+    wrong = code_errors(first, reference, before_reset, after_reset)
+    if wrong:
+        raise SystemExit("wrong codes: " + "; ".join(wrong))
+
+
+def code_errors(first, reference, before_reset, after_reset):
+    """What is wrong with the four codes, if anything. The settled codes must sit near the
+    nominal ones, within the range budget (gain down to 1.43/1.5) and a few LSB."""
     wrong = []
     for name, code, volts in (("full scale", reference, START_INPUT), ("near full scale", before_reset, RESET_INPUT)):
         nominal = expected_code(volts)
@@ -220,8 +226,7 @@ def main():
         wrong.append(f"first conversion {first} against {reference}")
     if abs(after_reset - before_reset) > CODE_TOLERANCE:
         wrong.append(f"conversion after the reset {after_reset} against {before_reset}")
-    if wrong:
-        raise SystemExit("wrong codes: " + "; ".join(wrong))
+    return wrong
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sundial.converter_bench import FIRST_FRAME, PERIOD, RESET_RELEASE
-from sundial.startup_bench import expected_code, first_frame_after, largest_stress, stress_pairs, timeline
+from sundial.startup_bench import code_errors, expected_code, first_frame_after, largest_stress, stress_pairs, timeline
 
 CELLS = """
 .subckt bootstrap_switch VDD VSS SAMPLE VIN VOUT
@@ -74,3 +74,11 @@ def test_expected_code_clips():
     assert expected_code(1.5) == 1023
     assert expected_code(-1.6) == 0
     assert expected_code(0.0) == 512
+
+
+def test_right_codes_pass_and_wrong_ones_fail():
+    assert code_errors(1023, 1022, 33, 32) == []
+    assert code_errors(1000, 1022, 33, 32)
+    assert code_errors(1022, 1022, 33, 90)
+    # a converter that gives the same wrong code every time
+    assert code_errors(700, 700, 33, 33)
