@@ -13,8 +13,8 @@ rreference vref_source vref 10
 
 * inputs
 * The N input rises after the supplies, so that the floating top plates start near 0 V and frame 0
-* samples 0 V after 1.5 V on the N side. Both inputs swap halfway through the hold of frame 0, so
-* frame 1 does the same on the P side, and stay put while frame 1 holds for the droop.
+* samples 1.5 V onto a top plate at 0 V on the N side. Both inputs swap halfway through the hold
+* of frame 0, so frame 1 does the same on the P side, and stay put while frame 1 holds for the droop.
 vinp inp_source 0 pwl(0 0 {t0+10*tc} 0 {t0+10*tc+1n} 1.5)
 vinn inn_source 0 pwl(0 0 50n 0 51n 1.5 {t0+10*tc} 1.5 {t0+10*tc+1n} 0)
 rinp inp_source inp 200
@@ -67,8 +67,8 @@ xron vdd 0 sample_ron ron_in ron_out bootstrap_switch
 vron_output ron_out 0 pwl(0 0.01 210n 0.01 211n 0.385 410n 0.385 411n 0.76 610n 0.76 611n 1.135 810n 1.135 811n 1.51)
 
 * Tight truncation and Newton tolerances let the step grow to 0.5 ns where nothing moves. The
-* droop is a few microvolts of charge left after nine bank steps, and with the default tolerances
-* it moved by several microvolts with the step limit.
+* droop is a few microvolts read after nine bank steps and the return, and with the default
+* tolerances it moved by tens of microvolts with the step limit.
 .options trtol=1 reltol=1e-4
 
 .control
