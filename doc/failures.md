@@ -90,18 +90,19 @@ five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V af
 frame 0, the P side in frame 1, which also holds for the droop), one fixture that samples each
 level in turn for 156 ns, and tighter truncation and Newton tolerances with steps of up to
 0.5 ns. At the default tolerances a larger step moved the droop by up to 0.07 mV and the stress
-by 0.02 x VDD. The tighter ones also follow the overshoot of gate_control above VDD more closely, so
-the stress at ss_n40C_1v62 rose from 1.035 to 1.041 with the same schematic. Figures, each from
-`signoff sim signoff/adc.toml sampler --samples 0 -j 1` on 2026-12-20:
+by 0.02 x VDD. The tighter ones also follow the overshoot of gate_control above VDD more
+closely, so the stress at ss_n40C_1v62 rose from 1.035 to 1.041 with the same leaf cells. The
+two-frame deck also carries the released clamp on the top plates. Figures, each from
+`signoff sim signoff/adc.toml sampler --samples 0 -j 1` on 2026-12-20 on a shared machine:
 
-| Corner | Deck | Schematic | Time | Droop | Stress | On-resistance, 0 to 1.5 V |
+| Corner | Deck | Leaf cells | Time | Droop | Stress | On-resistance, 0 to 1.5 V |
 |---|---|---|---|---|---|---|
 | ff_125C_1v98 | four frames | first cut | 5 min 57 s | 0.0107 mV | 1.0316 | 125 to 141 ohm |
 | ff_125C_1v98 | two frames | first cut | 22 s | 0.0093 mV | 1.0297 | 127 to 133 ohm |
-| ff_125C_1v98 | two frames | hvt and clamp | 22 s | 0.0104 mV | 1.0283 | 128 to 133 ohm |
+| ff_125C_1v98 | two frames | as now | 23 s | 0.0098 mV | 1.0284 | 128 to 133 ohm |
 | ss_n40C_1v62 | four frames | first cut | 6 min 7 s | 0.00005 mV | 1.0353 | 103 to 105 ohm |
 | ss_n40C_1v62 | two frames | first cut | 32 s | 0.0005 mV | 1.0407 | 103 to 105 ohm |
-| ss_n40C_1v62 | two frames | hvt and clamp | 25 s | 0.0003 mV | 1.0394 | 103 to 105 ohm |
+| ss_n40C_1v62 | two frames | as now | 35 s | 0.0005 mV | 1.0396 | 103 to 105 ohm |
 
 The old fixtures had tracked for 960 ns when they were read, the new one for 155 ns, as in a
 conversion, which flattens the on-resistance at the top of the range at ff_125C_1v98.
