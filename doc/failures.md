@@ -76,7 +76,10 @@ pair (9.4 uA through its reset devices), regular-threshold PMOS of 0.15 um lengt
 200 nA per um wherever they were off: the buffer chains (4.2 uA per array, 1.6 uA in bank 8's
 alone), the sampler's input buffer (0.56 uA each), the sampler's delay stage (0.14 uA each) and
 the clock gate's NOR (0.17 uA). Those PMOS are now pfet_01v8_hvt, which leaks about 1 nA per um
-there and is 15 to 20% weaker. The same run now draws 15.7 uA (31 uW against 51 uW).
+there and is 15 to 20% weaker. The same run now draws 15.7 uA (31 uW against 51 uW), and the
+converter's analog power at ff_125C_1v98 is 101.3 uW (`signoff sim signoff/adc.toml converter
+--corner ff_125C_1v98`, 2026-12-20), against the project's limit of 75 uW. About 19 uW of the
+rest is the comparator's reset path and 9.8 uW the samplers' gate devices (below).
 
 **A longer sampler gate device overstressed the sampler at ss_n40C_1v62.** The lvt gate device
 of each sampler idles at zero gate voltage through hold and leaks 2.5 uA at ff_125C_1v98. At
