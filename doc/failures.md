@@ -129,7 +129,9 @@ lifts each by 1.5 V. The start-up bench without a clamp (scratch run at tt_27C_1
 the main switch's p-well. Tracking in reset would not hold them, because the boot capacitor
 charges only while SAMPLE is low. Both top plates are now clamped to VSS in reset by
 `top_clamp`, which is released with RST_N. With it the same bench reads 1.0325 at tt_27C_1v80,
-which normal sampling sets, and the top plates stay under 0.11 V while VREF ramps.
+which normal sampling sets, and the top plates stay under 0.11 V while VREF ramps. The clamp
+adds 0.7 fF to each top plate (Cp is 30.7 fF at ff_125C_1v98 in `cdac_settling`), and the
+sampler's droop with it is 0.0098 mV at ff_125C_1v98.
 
 **Top plate at 1.78 V during the VDD ramp at ss_n40C_1v62 (stress ratio 1.10).** With VREF
 still at 0 V the bank switches' PMOS have no gate drive, so the bottom plates float, and the
