@@ -107,8 +107,11 @@ two-frame deck also carries the released clamp on the top plates. Figures, each 
 | ss_n40C_1v62 | two frames | first cut | 32 s | 0.0005 mV | 1.0407 | 103 to 105 ohm |
 | ss_n40C_1v62 | two frames | as now | 35 s | 0.0005 mV | 1.0396 | 103 to 105 ohm |
 
-The old fixtures had tracked for 960 ns when they were read, the new one for 155 ns, as in a
-conversion, which flattens the on-resistance at the top of the range at ff_125C_1v98.
+With the same tolerances and a 0.05 ns step limit, the new deck reads 0.0099 mV and 1.0284
+at ff_125C_1v98 and 1.0394 at ss_n40C_1v62 (scratch runs of 2026-12-20), so the longer steps
+lose nothing that the rows hold. The old fixtures had tracked for 960 ns when they were read,
+the new one for 155 ns, as in a conversion, which flattens the on-resistance at the top of the
+range at ff_125C_1v98.
 
 ## SAR logic
 
