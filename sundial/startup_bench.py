@@ -12,7 +12,7 @@ from sundial.converter_bench import FRAME, PERIOD, ROOT, codes_at, core_lines, i
 from sundial.linearity import LSB
 
 # Bench timing
-SUPPLY_RAMP = (0.0, 100e-9)
+SUPPLY_RAMP = 100e-9
 REFERENCE_RAMP = (200e-9, 400e-9)
 RELEASE = 500e-9
 RESET_CYCLE = 12
@@ -93,7 +93,7 @@ def stress_pairs(netlist_text, core_text):
     def core_node(name):
         return core_map.get(name, f"xadc.{name}")
 
-    pairs, inputs = set(), 0
+    pairs, inputs, samplers = set(), 0, 0
     for element in core_elements:
         cell = element[-1].lower()
         if cell not in STRESS_CELLS + (INPUT_CELL,):
@@ -104,6 +104,7 @@ def stress_pairs(netlist_text, core_text):
         connections = [core_node(node.lower()) for node in element[1:1 + len(ports)]]
         cell_map = dict(zip(ports, connections))
         instance = element[0].lower()
+        samplers += cell == "bootstrap_switch"
 
         def node(name):
             return cell_map.get(name, f"xadc.{instance}.{name}")
@@ -117,8 +118,8 @@ def stress_pairs(netlist_text, core_text):
             elif is_transistor(device) and terminals(device)[1] in ("inp", "inn"):
                 gate, inputs = nodes[1], inputs + 1
                 pairs.update(tuple(sorted((gate, other))) for other in (nodes[0], nodes[2], nodes[3]) if other != gate)
-    if inputs < 2 or not any(cell in STRESS_CELLS for cell in (element[-1].lower() for element in core_elements)):
-        raise SystemExit("found no comparator input pair or no sampler in the core")
+    if inputs < 2 or samplers < 2:
+        raise SystemExit(f"found {samplers} samplers and {inputs} comparator input devices in the core")
     return sorted(pairs)
 
 
@@ -145,7 +146,7 @@ def deck(header, netlist, folder, vdd, vref, pairs):
 {include_lines(header, netlist)}
 
 * supply first, then the reference
-vsupply vdd_src 0 pwl(0 0 {SUPPLY_RAMP[0]:.4e} 0 {SUPPLY_RAMP[1]:.4e} {vdd})
+vsupply vdd_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})
 rsupply vdd_src vdd 1
 vreference vref_src 0 pwl(0 0 {REFERENCE_RAMP[0]:.4e} 0 {REFERENCE_RAMP[1]:.4e} {vref})
 rreference vref_src vref 10

@@ -26,6 +26,7 @@ CORE = """
 + DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 Q QB
 xsample_p VDD VSS SAMPLE INP TOP_P bootstrap_switch
+xsample_n VDD VSS SAMPLE INN TOP_N bootstrap_switch
 xclamp VDD VSS RST_N TOP_P TOP_N top_clamp
 xcomparator VDD VSS COMP_CLK TOP_P TOP_N OUT_P OUT_N comparator
 .ends sar_adc
@@ -58,9 +59,11 @@ def test_pairs_cover_every_sampler_terminal_and_the_input_gates_only():
     assert not any("clkb" in a + b for a, b in pairs)
 
 
-def test_missing_cell_fails():
+def test_missing_cell_or_sampler_fails():
     with pytest.raises(SystemExit):
         stress_pairs(CELLS.replace("top_clamp", "other_cell"), CORE)
+    with pytest.raises(SystemExit):
+        stress_pairs(CELLS, CORE.replace("xsample_n VDD VSS SAMPLE INN TOP_N bootstrap_switch\n", ""))
 
 
 def test_largest_stress_names_its_pair():
