@@ -69,7 +69,8 @@ rises. The converter bench leaves the first frame out of its top-plate figures f
 **A droop of 1 uV printed as 0.** A measure keeps only seven digits. The benches now subtract a
 coarse value first and measure the residual.
 
-**Analog power doubled at ff_125C_1v98 (117.7 uW against 56.9 uW at tt_27C_1v80).** We held
+**Analog power doubled at ff_125C_1v98 (117.7 uW against 56.9 uW at tt_27C_1v80 in the sign-off
+run of 2026-12-19).** We held
 the converter in reset at ff_125C_1v98 and read every device's current after the ramps (scratch
 run, 580 to 600 ns, 2026-12-20). It drew 25.6 uA from VDD. Apart from the comparator's tail and
 pair (9.4 uA through its reset devices), regular-threshold PMOS of 0.15 um length leaked about
@@ -89,10 +90,10 @@ boosted gate was left behind at turn-off: the sampler bench read 1.081 x VDD at 
 samplers) stays in the hot power.
 
 **Sampler bench took six minutes a corner.** It ran four frames at a fixed 0.05 ns step with
-five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V after 0 V in
-frame 0, the P side in frame 1, which also holds for the droop), one fixture that samples each
-level in turn for 156 ns, and tighter truncation and Newton tolerances with steps of up to
-0.5 ns. At the default tolerances a larger step moved the droop by up to 0.07 mV and the stress
+five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V onto a top plate
+at 0 V in frame 0, the P side in frame 1, which also holds for the droop), one fixture that
+samples each level in turn for 156 ns, and tighter truncation and Newton tolerances with steps
+of up to 0.5 ns. At the default tolerances a larger step moved the droop by up to 0.07 mV and the stress
 by 0.02 x VDD. The tighter ones also follow the overshoot of gate_control above VDD more
 closely, so the stress at ss_n40C_1v62 rose from 1.035 to 1.041 with the same leaf cells. The
 two-frame deck also carries the released clamp on the top plates. Figures, each from
@@ -140,7 +141,8 @@ sampler's droop with it is 0.0098 mV at ff_125C_1v98.
 still at 0 V the bank switches' PMOS have no gate drive, so the bottom plates float, and the
 bank switches' n-wells on VDD lifted them, and the top plates, by about 0.3 V per volt of VDD.
 At -40 C the clamp's inverter gives its gate no drive until VDD is near 0.9 V, so TOP_P rose
-from 1.50 V to 1.78 V first (`signoff sim signoff/adc.toml startup --corner ss_n40C_1v62`,
-2026-12-20). An lvt clamp and inverter moved that peak by 0.04 V only (scratch runs). The
-bank-switch PMOS now have their n-well on VREF, which cuts the coupling to about 0.17 V per volt, and the same run
-reads a peak of 1.66 V and a stress ratio of 1.038, set by normal sampling again.
+from 1.50 V to 1.78 V first, against VSS at the clamp's drain (`signoff sim signoff/adc.toml
+startup --corner ss_n40C_1v62`, 2026-12-20). An lvt clamp and inverter moved that peak by
+0.04 V only (scratch runs). The bank-switch PMOS now have their n-well on VREF, which cuts the
+coupling to about 0.17 V per volt, and the same run reads a peak of 1.66 V and a stress ratio
+of 1.038, set by normal sampling again.
