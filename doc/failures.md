@@ -93,10 +93,10 @@ samplers) stays in the hot power.
 five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V onto a top plate
 at 0 V in frame 0, the P side in frame 1, which also holds for the droop), one fixture that
 samples each level in turn for 156 ns, and tighter truncation and Newton tolerances with steps
-of up to 0.5 ns. At the default tolerances a larger step moved the droop by up to 0.07 mV and the stress
-by 0.02 x VDD. The tighter ones also follow the overshoot of gate_control above VDD more
-closely, so the stress at ss_n40C_1v62 rose from 1.035 to 1.041 with the same leaf cells. The
-two-frame deck also carries the released clamp on the top plates. Figures, each from
+of up to 0.5 ns. At the default tolerances a larger step moved the droop by up to 0.07 mV and
+the stress by 0.02 x VDD. The tighter ones also follow the overshoot of gate_control above VDD
+more closely, so the stress at ss_n40C_1v62 rose from 1.035 to 1.041 with the same leaf cells.
+The two-frame deck also carries the released clamp on the top plates. Figures, each from
 `signoff sim signoff/adc.toml sampler --samples 0 -j 1` on 2026-12-20 on a shared machine:
 
 | Corner | Deck | Leaf cells | Time | Droop | Stress | On-resistance, 0 to 1.5 V |
