@@ -86,8 +86,9 @@ rest is the comparator's reset path and 9.8 uW the samplers' gate devices (below
 of each sampler idles at zero gate voltage through hold and leaks 2.5 uA at ff_125C_1v98. At
 L = 0.5 and W = 5.4 it leaks about a third of that, but its threshold rises with length and the
 boosted gate was left behind at turn-off: the sampler bench read 1.081 x VDD at ss_n40C_1v62
-(scratch run, 2026-12-20). The device is back at 4/0.35, and its leakage (9.8 uW for both
-samplers) stays in the hot power.
+(scratch run, 2026-12-20). A narrower one at L = 0.35 (W = 3) read 1.049 there, too close to
+the limit. The device is back at 4/0.35, and its leakage (9.8 uW for both samplers) stays in
+the hot power.
 
 **Sampler bench took six minutes a corner.** It ran four frames at a fixed 0.05 ns step with
 five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V onto a top plate
