@@ -32,7 +32,7 @@ C {lab_pin.sym} 520 -190 0 1 {name=l13 lab=TOP_N}
 C {lab_pin.sym} 480 -160 0 0 {name=l14 lab=clamp}
 C {lab_pin.sym} 520 -130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 520 -160 0 1 {name=l16 lab=VSS}
-T {estimated wire load} 900 -420 0 0 0.2 0.2 {}
+T {estimated wire load of the gate line. The drains sit at the array edge, inside the top plate's own estimate} 900 -420 0 0 0.2 0.2 {}
 C {capa.sym} 920 -300 0 0 {name=Cwire_clamp m=1 value=3f}
 C {lab_pin.sym} 920 -330 0 1 {name=l17 lab=clamp}
 C {lab_pin.sym} 920 -270 0 1 {name=l18 lab=VSS}
