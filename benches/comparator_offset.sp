@@ -1,0 +1,73 @@
+* Comparator offset at one decision's common mode and at the last decision's, one mismatch draw
+.param vcm=0.75
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* one evaluation edge through the clock gate, 2 ns after the start
+vclock clock_source 0 pulse({vdd} 0 2n 0.5n 0.5n 100n 200n)
+rclock clock_source clk 50
+xgate vdd 0 clk vdd comp_clk clock_gate
+
+* common mode plus half the differential input on each side
+vcommon common 0 {vcm}
+vhalf_p inp_source common dc 0
+vhalf_n common inn_source dc 0
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* each input carries the top plate of one array (about 5 pF)
+xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+
+xdut vdd 0 comp_clk inp inn outp outn comparator
+xlatch vdd 0 outp outn q qb sr_latch
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* The bisection runs over +-40 mV in 13 steps (0.01 mV), first at vcm and then at the last
+* decision's common mode (0.75 V / 512). Each step is one evaluation from the reset state.
+* Its state lives in the const plot, because each transient's plot is destroyed after its step.
+let offsets = vector(2)
+let point = 0
+while point < 2
+  if point = 1
+    alter vcommon dc = 1.4648e-3
+  end
+  let low = -40e-3
+  let high = 40e-3
+  repeat 13
+    let middle = (low + high) / 2
+    let half_input = middle / 2
+    alter vhalf_p dc = $&half_input
+    alter vhalf_n dc = $&half_input
+    tran 10p 10n 0 20p
+    let last = length(v(outp)) - 1
+    let decision = v(outp)[last] - v(outn)[last]
+    set outcome = "$&decision"
+    setplot const
+    destroy all
+    if $outcome > 0
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let offsets[point] = (low + high) / 2
+  let point = point + 1
+end
+
+* an offset at the end of the range means the search did not bracket it
+let offset_mv = offsets[0] * 1e3
+let offset_last_mv = offsets[1] * 1e3
+if (abs(offset_mv) < 39.9) & (abs(offset_last_mv) < 39.9)
+  let shift_mv = offset_mv - offset_last_mv
+  print offset_mv offset_last_mv shift_mv
+else
+  echo "offset outside the search range: $&offset_mv mV at vcm, $&offset_last_mv mV at the last decision"
+end
+.endc
+.end
