@@ -20,7 +20,9 @@ rinn inn_source inn 200
 xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 
-xdut vdd 0 comp_clk inp inn outp outn comparator
+* the comparator's own supply current is sensed apart from the latch and clock gate
+vsense vdd vdd_comparator 0
+xdut vdd_comparator 0 comp_clk inp inn outp outn comparator
 xlatch vdd 0 outp outn q qb sr_latch
 
 .control
@@ -50,10 +52,15 @@ end
 meas tran supply_current avg i(vsupply) from=9.5n to=40.75n
 let supply_ua = -supply_current * 1e6
 
+* comparator alone in the reset half between the two decisions (CLK low from 27 ns to 41 ns)
+meas tran reset_current avg i(vsense) from=32n to=40n
+let reset_current_ua = reset_current * 1e6
+
 let delay_ns = delay_1
 print delay_ns
 let delay_ns = delay_2
 print delay_ns
 print supply_ua
+print reset_current_ua
 .endc
 .end

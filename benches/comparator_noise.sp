@@ -109,8 +109,19 @@ foreach node dip din lp ln
   let inverse = $inverse + 1e15 / cap_{$node}_ff
   set inverse = "$&inverse"
   print cap_{$node}_ff
+  let node_cap = cap_{$node}_ff
+  set cap_$node = "$&node_cap"
   alter vhold_$node acmag = 0
 end
+
+* larger imbalance of the two node pairs
+let integrating_imbalance = abs($cap_dip - $cap_din)
+let latch_imbalance = abs($cap_lp - $cap_ln)
+let cap_imbalance_ff = integrating_imbalance
+if latch_imbalance > integrating_imbalance
+  let cap_imbalance_ff = latch_imbalance
+end
+print cap_imbalance_ff
 
 * integration phase, checked for a pair that carries balanced current
 alter vdiff acmag = 1

@@ -24,8 +24,15 @@ C {lab_pin.sym} -480 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -480 -100 0 0 {name=l8 lab=VSS}
 T {drives the tail and four reset gates} -440 -120 0 0 0.2 0.2 {}
 T {tail and input pair} -40 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -540 0 0 {name=Mtailsw L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -570 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} -220 -540 0 0 {name=l110 lab=CLKB}
+C {lab_pin.sym} -180 -510 0 0 {name=l111 lab=TAILTOP}
+C {lab_pin.sym} -180 -540 0 0 {name=l112 lab=VDD}
+T {regular-Vt switch in series with the tail. Alone, the lvt tail leaked
+about 10 uA through the pair and reset devices in reset at ff_125C_1v98} -440 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -540 0 0 {name=Mtail L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -570 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 20 -570 0 0 {name=l9 lab=TAILTOP}
 C {lab_pin.sym} -20 -540 0 0 {name=l10 lab=CLKB}
 C {lab_pin.sym} 20 -510 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 -540 0 0 {name=l12 lab=VDD}
@@ -167,3 +174,6 @@ C {lab_pin.sym} 1700 270 0 0 {name=l106 lab=VSS}
 C {capa.sym} 1780 240 0 0 {name=Cwclkb m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1780 210 0 0 {name=l107 lab=CLKB}
 C {lab_pin.sym} 1780 270 0 0 {name=l108 lab=VSS}
+C {capa.sym} 1860 120 0 0 {name=Cwtailtop m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1860 90 0 0 {name=l113 lab=TAILTOP}
+C {lab_pin.sym} 1860 150 0 0 {name=l114 lab=VSS}
