@@ -8,7 +8,7 @@ CORNER ?= tt_27C_1v80
 CELLS := comparator sr_latch clock_gate bootstrap_switch dac_switch buffer_chain
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim test sim check clean
+.PHONY: all netlists cosim test sim check scurve clean
 
 all: netlists cosim
 
@@ -31,6 +31,10 @@ sim: all
 
 check: all
 	signoff run $(CONFIG)
+
+# transient check of the comparator noise estimate, a few minutes, not part of CI
+scurve: netlists
+	$(PYTHON) benches/comparator_scurve.py
 
 clean:
 	rm -rf build
