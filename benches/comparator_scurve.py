@@ -61,7 +61,7 @@ def run_deck(folder, deck, overrides, seed=1):
     (folder / ".spiceinit").write_text(SPICEINIT)
     body = deck.read_text().split("\n")
     title, body = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
-    params = [f".param {name}={value!r}" for name, value in overrides.items()]
+    params = [f".param {name}={float(value):.9g}" for name, value in overrides.items()]
     text = "\n".join([title, header(), f".option seed={seed}", *body, *params, ".end", ""])
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
