@@ -46,7 +46,8 @@ it to 0.82 uA, but lowered the integration gain at ff_125C_1v98 and 0 V from 1.0
 `comparator_noise` gave 0.79 mV there. The tail is now the lvt device with a regular-Vt switch
 (16/0.15) in series above it. `comparator_delay` prints the comparator's own current in reset as
 `reset_current_ua`: 0.94 uA at ff_125C_1v98, with delays of 1.0 to 3.7 ns over the four corners
-(signoff sim ... comparator_delay at each corner, 2026-12-20).
+(`signoff sim signoff/adc.toml comparator_delay --corner CORNER --samples 0` at each corner,
+2026-12-20).
 
 The three attempts below tried to raise the integration gain near 0 V common mode. Their
 figures come from a scratch copy of the delay bench that also measures the gain as the noise
@@ -57,8 +58,8 @@ shift row is still missed and the design keeps the StrongArm core.
 0.5/1 (pair 16/0.35 or 48/0.35, 150 fF kept) limits the pair's current. At 0 V the gain was
 1.59 at tt_27C_1v80, 2.05 at ss_n40C_1v62 and 1.09 at ff_125C_1v98 (4/1), against 2.42, 3.26 and
 1.63 at 0.75 V, so the spread over common mode grew. With the current limited, the tail node sat
-only 0.6 to 0.9 V above ground at 0 V, while the latch PMOS (lvt, well at VDD) turn on with the
-integrating nodes at 0.4 to 0.75 V. The pair is therefore in triode at turn-on, whatever its
+only 0.45 to 0.9 V above ground at 0 V, while the latch PMOS (lvt, well at VDD) turn on with the
+integrating nodes at 0.33 to 0.75 V. The pair is therefore in triode at turn-on, whatever its
 current. The latch current also comes through the tail, so the delay at ss_n40C_1v62 and 0.75 V
 rose to 8.4 ns (4/1) and 13.8 ns (2/1).
 
@@ -67,25 +68,33 @@ lowers the latch PMOS threshold below the pair's. Each drain-to-well junction th
 well's node into LP or LN. With the wells on the tail, the latch nodes rose to 5% of VDD 0.24 ns
 after the edge, with the integrating nodes at 8 mV, so the measured gain was about 0 at every
 corner. With the wells on the sources, the latch nodes followed the integrating nodes by about
-40%, which raises the real trigger level instead of lowering it.
+two thirds, which raises the real trigger level instead of lowering it.
 
 **Attempt 3, double-tail latch: the second stage triggers too late at 0 V.** The integrating
 nodes (50 fF each) drove the gates of an NMOS-input latch whose nodes reset to VDD, fed by a
 current-limited regular-Vt tail of 1 to 8 um at 0.5 um. The input NMOS sat either below or above
-the cross-coupled NMOS, regular or lvt, 4 or 8 um wide. The gain at 0.75 V rose to 3.0 to 8.8,
-but at 0 V it was 0.1 to 0.8 at ff_125C_1v98 and 0.5 to 2.4 at tt_27C_1v80. The second stage
+the cross-coupled NMOS, regular or lvt, 4 or 8 um wide. The gain at 0.75 V rose to 2.6 to 8.9,
+but at 0 V it was 0.1 to 0.8 at ff_125C_1v98 and 0.4 to 2.4 at tt_27C_1v80 (2.5 to 5.7 at
+ss_n40C_1v62). The second stage
 only pulls a latch node down once the integrating nodes are 0.2 to 0.3 V above the NMOS
 threshold (0.55 to 0.75 V), which is again the level of the pair's source at 0 V (0.61 to 0.91 V).
-The losing output also glitched to 0.3 to 0.8 V.
+The losing output also glitched by up to 0.8 V.
 
 **Offset shift row missed after the three attempts.** With the stacked tail,
 `comparator_offset` gives a shift sigma of 1.37 mV at 0.75 V against the last decision, and
 mean plus three sigma of 4.24 mV, against 1.2 mV (signoff sim signoff/adc.toml comparator_offset
 --corner tt_27C_1v80 --samples 30, 2026-12-20). The lvt tail alone gave 1.25 mV sigma and
 3.84 mV in the same command before the change. The seeds draw different devices once a device
-is added, so the two agree within the spread of 30 samples. The remaining lever is the
-threshold order at 0 V: the latch must turn on well below the pair's source level, which none of
-the three arrangements achieved without coupling or delay.
+is added, so the two agree within the spread of 30 samples. The other corners give 3.43 mV
+(ss_n40C_1v62), 5.01 mV (ss_125C_1v62) and 4.86 mV (ff_125C_1v98), all at 0.75 V, with means of
+0.08 to 0.13 mV. The remaining lever is the threshold order at 0 V. The latch must turn on well
+below the pair's source level, which none of the three arrangements achieved without coupling or
+delay.
+
+**Noise stretch row still missed at ff_125C_1v98.** With the stacked tail the worst noise is
+0.72 mV at 0 V (`comparator_noise` at ff_125C_1v98, 2026-12-20), against 0.6 mV. The integration
+gain there is 0.99, so the released nodes' kT/C (0.58 mV) reaches the input undivided. It has
+the same cause as the offset shift and waits on the same fix.
 
 ## Sampler and array
 
