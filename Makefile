@@ -14,7 +14,7 @@ CROSSED := sf_n40C_1v62,sf_125C_1v98,fs_n40C_1v62,fs_125C_1v98,ss_n40C_1v98,ss_1
 CROSSED_BENCHES := comparator_delay comparator_noise cdac_settling sampler converter
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists cosim layout layout-png test sim check crossed clean
+.PHONY: all netlists cosim layout layout-png test sim check crossed scurve clean
 
 all: netlists cosim layout
 
@@ -56,6 +56,10 @@ check: all
 # each block's short bench once at the crossed corners, outside CI
 crossed: all
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+
+# transient check of the comparator noise estimate, a few minutes, not part of CI
+scurve: netlists
+	$(PYTHON) benches/comparator_scurve.py
 
 clean:
 	rm -rf build
