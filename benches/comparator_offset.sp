@@ -31,6 +31,8 @@ save v(outp) v(outn)
 * The bisection runs over +-40 mV in 13 steps (0.01 mV), first at vcm and then at the last
 * decision's common mode (0.75 V / 512). Each step is one evaluation from the reset state.
 * Its state lives in the const plot, because each transient's plot is destroyed after its step.
+* A 50 ps step limit over 9 ns gave the same shift within one bisection step (0.01 mV) as 20 ps
+* over 10 ns, at tt_27C_1v80 and at ss_n40C_1v62 and 0.75 V, in a third of the time.
 let offsets = vector(2)
 let point = 0
 while point < 2
@@ -44,7 +46,7 @@ while point < 2
     let half_input = middle / 2
     alter vhalf_p dc = $&half_input
     alter vhalf_n dc = $&half_input
-    tran 10p 10n 0 20p
+    tran 10p 9n 0 50p
     let last = length(v(outp)) - 1
     let decision = v(outp)[last] - v(outn)[last]
     set outcome = "$&decision"

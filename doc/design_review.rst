@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. A second review
-of the plan added cases R1 to R3. The table keeps each failing case, its severity, the fix
-and the test or run that now covers it.
+of the plan added cases R1 to R3. The first converter on transistors was then read as netlists
+and waveforms, which gave DR11 to DR15, and a second reading of the updated plan gave DR16 to
+DR20. The table keeps each failing case, its severity, the fix and the test or run that now
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,75 @@ and the test or run that now covers it.
      - Both are added, divided by the integration gain measured in the same deck's transient.
      - ``comparator_noise`` prints the parts (noise_pair_mv, noise_reset_mv, noise_latch_mv) and
        their total, noise_mv.
+   * - DR11
+     - The comparator integrates with a gain of about 1 near 0 V common mode (1.04 at
+       ff_125C_1v98), so the released nodes' kT/C reaches the input almost undivided and the
+       latch devices' mismatch moves the offset between the first and the last decisions.
+     - serious
+     - Three redesigns of the integration were tried (a current-limited tail, the latch PMOS
+       wells moved, a double-tail latch) and none raised the gain at 0 V at every corner. At
+       0 V the latch turns on with the integrating nodes near the pair's own source, so the
+       pair is out of saturation whatever its current. The attempts and their figures are in
+       the design failures. The tail now has a regular-Vt switch stacked on it, which cuts the
+       reset leakage but leaves the gain.
+     - ``comparator_offset_shift`` (project row, 30 seeds at every corner, mean and 3 sigma
+       within ±1.2 mV) is run and missed, and stands on the pending list with its best figure.
+       ``comparator_noise_stretch`` is printed. ``make scurve`` checks the noise estimate's
+       integration bandwidth.
+   * - DR12
+     - At power-up with the inputs present, the VREF ramp lifts a floating top plate to about
+       3 V, across the main switch and the comparator's input gate.
+     - serious
+     - ``top_clamp`` holds both top plates at VSS while RST_N is low. The bank switch PMOS have
+       their n-well on VREF, so the VDD ramp no longer lifts the bottom plates.
+     - ``startup_stress`` (project row, at most 1.05 of the corner's VDD at every corner).
+   * - DR13
+     - The sampler's dynamic linearity has no bench.
+     - serious
+     - Not built yet. It comes with the model.
+     - ``sampler_linearity`` stands on the pending list.
+   * - DR14
+     - Leakage doubles the analog power at the fast hot corner.
+     - minor
+     - Regular-Vt PMOS of 0.15 um in the idle stages are now hvt, and the comparator's tail
+       has a regular-Vt switch stacked on it (reset current 10.1 uA to 1.0 uA at
+       ff_125C_1v98).
+     - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98).
+   * - DR15
+     - The bank drives are decoded from two flops that change on one edge, so a routed netlist
+       may show a pulse on the side that does not fall.
+     - minor
+     - Not built yet. It needs the routed logic.
+     - Stands on the pending list with the OpenROAD flow.
+   * - DR16
+     - Tracking in reset cannot hold the top plates, and an asynchronous reset that raises
+       SAMPLE repeats the 2 V peak of DR3.
+     - serious
+     - The clamp of DR12. The logic's asynchronous reset clears SAMPLE and the bank bits at
+       once, so the banks return to VREF with SAMPLE low, as in cycle 0.
+     - ``startup`` starts from the state after a long reset and asserts reset in cycle 12 of a
+       conversion. Both conversions that follow must give the right code.
+   * - DR17
+     - A systematic imbalance of the drawn integrating or latch nodes shifts the offset in
+       every sample alike.
+     - serious
+     - The core is drawn mirror-symmetric with its routing, the latch pairs interleaved.
+     - ``comparator_cap_imbalance`` (project row, at most 0.25 fF on the drawn comparator).
+       ``comparator_offset_shift`` runs on the extracted netlist and is judged on its mean.
+   * - DR18
+     - The offset shift must be taken from the last decision, not the first.
+     - minor
+     - The offset bench prints the offset at decision k's common mode less the one at the last
+       decision's (0.75 V / 512).
+     - ``comparator_offset.shift_mv`` at 0.75, 0.375, 0.19 and 0.05 V.
+   * - DR19
+     - The logic's power line was low.
+     - minor
+     - The line is 80 uW. Not built yet.
+     - ``power`` stands on the pending list until the routed logic exists.
+   * - DR20
+     - The plan put the input pair's n-well in two places.
+     - minor
+     - The well is at VDD, as drawn.
+     - LVS of the drawn comparator (``signoff run signoff/comparator.toml``) and
+       ``comparator_delay`` at ss_n40C_1v62 and 0.75 V.
