@@ -18,7 +18,7 @@ set wqn 0.5;   set wqp 1.0
 set pitch 1.4
 set xlp 8.4;   set xdp 9.2;   set xin 10.0;  # verticals of LP, DIP, INP (mirrored for N)
 set xring 7.4
-set xrst 4.4
+set xrst 5.2;   set xrvss 4.18;  # reset switches, their VSS drop
 set xcap 16.6
 
 # Drawing helpers
@@ -31,11 +31,13 @@ proc hwire {layer y x1 x2 {w 0.3}} {rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {
 proc vwire {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2}
 proc via {n x y {dir h}} {
     set h [dict get {1 0.13 2 0.14 3 0.16} $n]
-    if {$dir == "v"} {
-        # stretched along a narrow strip
+    if {$dir != "h"} {
+        # stretched along a narrow strip, upright (v) or turned (t)
+        set a 0.13;  set b 0.18
+        if {$dir == "t"} {set a 0.18;  set b 0.13}
         rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-        rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
-        rect m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+        rect m1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
+        rect m2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
         return
     }
     box [um [expr {$x-$h}]] [um [expr {$y-$h}]] [um [expr {$x+$h}]] [um [expr {$y+$h}]]
@@ -272,7 +274,7 @@ set xs [list [expr {-$pitch/2}] [expr {$pitch/2}]]
 set na {S VSS D LP G LN}
 set nb {S VSS D LN G LP}
 set offs [list [list S [expr {$wlatn/3}] D 0 G $gpn] [list S [expr {$wlatn/3}] D [expr {-$wlatn/3}] G [expr {$gpn+$gstub}]]]
-set exits [list LP -$xlp LN $xlp VSS [list [expr {-$xrst+0.22}] [expr {$xrst-0.22}]]]
+set exits [list LP -$xlp LN $xlp VSS [list -$xrvss $xrvss]]
 pairrow $ulatn [expr {$yn+$rown}] 1 $xs $sdn $gpn $na $nb $offs $exits
 pairrow $ulatn [expr {$yn-$rown}] -1 $xs $sdn $gpn $nb $na $offs $exits
 foreach s {1 -1} {
@@ -287,27 +289,41 @@ foreach x [list -$xvss $xvss] {
     foreach y [list $yv1 $yv2 [expr {$yn+$rown+$wlatn/3}] [expr {$yn-$rown-$wlatn/3}] [expr {$yn-$blockn-0.85}]] {via 2 $x $y}
 }
 
-# Reset switches, drains out to the verticals, gates down to CLKB
+# Reset switches, turned, signal on the upper strip and VSS on the lower one
+# Magic calls the right-hand diffusion of an upright device its drain, so upright mirror
+# images put DIP and LP on the source and DIN and LN on the drain. The kit's models are not
+# symmetric in source and drain at Vds = 0, so we turn the switches, which gives both sides
+# the signal as drain.
 set yrst1 [expr {$yn+$rown+$wlatn/3}]
 set yrst2 [expr {$yn-$rown-$wlatn/3}]
 set sd [expr {$lrst/2 + 0.145}]
 set gr [expr {$wrst/2 + 0.275}]
-foreach {x y xv} [list -$xrst $yrst1 -$xlp -$xrst $yrst2 -$xdp $xrst $yrst1 $xlp $xrst $yrst2 $xdp] {
-    mos $urst $x $y $gr
-    via 1 [expr {$x - [sgn $x]*$sd}] $y v
-    via 1 [expr {$x + [sgn $x]*$sd}] $y v
-    hwire m2 $y [expr {$x + [sgn $x]*$sd}] $xv 0.38
-    via 2 $xv $y
-    # The right-hand gates take the lower pad to stay clear of the LN gate track.
-    via 1 $x [expr {$y - [sgn $x]*$gr}]
-    via 2 $x [expr {$y - [sgn $x]*$gr}]
+set xgr [expr {$xrst - $gr}]
+foreach s {-1 1} {
+    set x [expr {$s*$xrst}]
+    set xv [expr {$s*$xrvss}]
+    foreach {y xsig} [list $yrst1 $xlp $yrst2 $xdp] {
+        mos $urst $x [expr {$y - $sd}] $gr 90
+        via 1 $x $y t
+        hwire m2 $y $x [expr {$s*$xsig}] 0.38
+
+        # VSS from the latch source track, under the inner gate pad
+        set ylow [expr {$y - 0.9}]
+        via 1 $xv $y v
+        vwire m1 $xv $ylow $y 0.23
+        hwire m1 $ylow [expr {$xv - $s*0.115}] [expr {$x + $s*0.115}] 0.23
+        vwire m1 $x $ylow [expr {$y - 2*$sd}] 0.23
+
+        via 1 [expr {$s*$xgr}] [expr {$y - $sd}] v
+        via 2 [expr {$s*$xgr}] [expr {$y - $sd}]
+    }
 }
 # Both gate lines start above the upper switches to give LP and LN the same CLKB wiring.
-foreach x [list -$xrst $xrst] {
+foreach x [list -$xgr $xgr] {
     vwire m3 $x $ycb [expr {$yrst1 + $gr}]
     via 2 $x $ycb
 }
-hwire m2 $ycb -$xrst $xrst
+hwire m2 $ycb -$xgr $xgr
 
 # Core verticals, drawn alike on both sides
 set ypr1 [expr {$yp+$rowp}];  set ypr2 [expr {$yp-$rowp}]
