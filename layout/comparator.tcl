@@ -260,7 +260,8 @@ foreach s {1 -1} {
 # Supply shields
 # Each latch block has a supply line beyond both outer gate tracks, which keeps LP
 # and LN loaded alike and CLKB away from them.
-foreach {y x} [list [expr {$yl+$blockl+0.7}] $xring [expr {$yn-$blockn-0.85}] $xlp] {
+set yshield [expr {$yn-$blockn-0.85}]
+foreach {y x} [list [expr {$yl+$blockl+0.7}] $xring $yshield $xlp] {
     hwire m2 $y -$x $x 0.4
 }
 foreach x [list -$xring $xring] {via 1 $x [expr {$yl+$blockl+0.7}]}
@@ -302,13 +303,14 @@ set xgr [expr {$xrst - $gr}]
 foreach s {-1 1} {
     set x [expr {$s*$xrst}]
     set xv [expr {$s*$xrvss}]
-    foreach {y xsig} [list $yrst1 $xlp $yrst2 $xdp] {
+    foreach {y xsig ylow} [list $yrst1 $xlp $yn $yrst2 $xdp $yshield] {
         mos $urst $x [expr {$y - $sd}] $gr 90
         via 1 $x $y t
         hwire m2 $y $x [expr {$s*$xsig}] 0.38
 
         # VSS from the latch source track, under the inner gate pad
-        set ylow [expr {$y - 0.9}]
+        # The loop turns at the middle of the latch block or under the shield, so it
+        # crosses one LP track on the left and one LN track on the right.
         via 1 $xv $y v
         vwire m1 $xv $ylow $y 0.23
         hwire m1 $ylow [expr {$xv - $s*0.115}] [expr {$x + $s*0.115}] 0.23
