@@ -308,7 +308,7 @@ foreach s {-1 1} {
         via 1 $x $y t
         hwire m2 $y $x [expr {$s*$xsig}] 0.38
 
-        # VSS from the latch source track, under the inner gate pad
+        # VSS from the latch source track, round below the switch
         # The loop turns at the middle of the latch block or under the shield, so it
         # crosses one LP track on the left and one LN track on the right.
         via 1 $xv $y v
@@ -316,8 +316,9 @@ foreach s {-1 1} {
         hwire m1 $ylow [expr {$xv - $s*0.115}] [expr {$x + $s*0.115}] 0.23
         vwire m1 $x $ylow [expr {$y - 2*$sd}] 0.23
 
-        via 1 [expr {$s*$xgr}] [expr {$y - $sd}] v
-        via 2 [expr {$s*$xgr}] [expr {$y - $sd}]
+        # gate via level with the signal strip, which evens CLKB to LP and LN
+        via 1 [expr {$s*$xgr}] $y v
+        via 2 [expr {$s*$xgr}] $y
     }
 }
 # Both gate lines start above the upper switches to give LP and LN the same CLKB wiring.
