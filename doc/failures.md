@@ -237,3 +237,27 @@ at ss_n40C_1v62 rose from 2.85 ns to 3.67 ns at 0.75 V, within the row's 8 ns
 (`signoff sim signoff/comparator.toml comparator_delay --corner ss_n40C_1v62`, 2026-12-20, on
 the layout before the tail switch was added). The noise and offset rows have not been run on the
 extracted netlist yet.
+
+**The reset switches made DIP and DIN, and LP and LN, up to 0.34 fF apart at ff_125C_1v98.**
+The noise bench read a capacitance imbalance of 0.32, 0.32, 0.02 and 0.34 fF at 0, 0.25, 0.5
+and 0.75 V common mode (`signoff sim signoff/adc.toml comparator_noise --corner ff_125C_1v98
+--samples 0`, 2026-12-20). The switches were drawn upright as translated copies with the signal
+on the outer strip. Magic names the right-hand diffusion of an upright device its drain, so DIP
+and LP came out on the source of their switches and DIN and LN on the drain. The bench holds all
+four nodes at 0 V, and at Vds = 0 the kit's models give source and drain different
+capacitances. The switches are now turned, with the signal on the upper strip and VSS brought
+round below, and all four extract with the signal as drain. Their size and the schematic are
+unchanged, so reset strength, leakage and the load on CLKB stay as they were. The new wiring
+adds about 0.05 fF of CLKB coupling to each of LP and LN and 0.02 fF to each of DIP and DIN.
+The same run now reads 0.084 fF at every common mode, and so do tt_27C_1v80 and ss_n40C_1v62.
+
+**The imbalance at ss_125C_1v62 is still 0.26 fF at 0.25 V common mode.** The same bench at
+that corner reads 0.17, 0.26, 0.08 and 0.17 fF at 0, 0.25, 0.5 and 0.75 V (2026-12-20). This
+is not a drawn asymmetry. The extracted devices are the same on both sides, and the wiring of
+LP and LN differs by 0.08 fF. With all four nodes held at 0 V the latch PMOS sit at exactly
+Vds = 0, and ngspice takes each unit's source and drain from the sign of a residue near
+1e-25 V, which here reversed a single unit. In a scratch AC run of the bench's own deck at
+0.25 V, holding DIP and DIN 1 pV away from LP and LN (either sign) gave 0.085 fF between LP and
+LN and 0.065 fF between DIP and DIN. Reversing one latch PMOS unit by hand at 0.5 V moves LP by
+0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same corner. The row needs
+a defined Vds across the latch PMOS in the bench, and it stays open until then.
