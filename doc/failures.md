@@ -251,13 +251,13 @@ unchanged, so reset strength, leakage and the load on CLKB stay as they were. Th
 adds about 0.05 fF of CLKB coupling to each of LP and LN and 0.06 fF to each of DIP and DIN.
 The same run now reads 0.084 fF at every common mode, and so do tt_27C_1v80 and ss_n40C_1v62.
 
-**The imbalance at ss_125C_1v62 is still 0.26 fF at 0.25 V common mode.** The same bench at
-that corner reads 0.17, 0.26, 0.08 and 0.17 fF at 0, 0.25, 0.5 and 0.75 V (2026-12-20). This
-is not a drawn asymmetry. The extracted devices are the same on both sides, and the wiring of
-LP and LN differs by 0.08 fF. With all four nodes held at 0 V the latch PMOS sit at exactly
-Vds = 0, and ngspice takes each unit's source and drain from the sign of a residue near
-1e-25 V, which here reversed a single unit. In a scratch AC run of the bench's own deck at
-0.25 V, holding DIP and DIN 1 pV away from LP and LN (either sign) gave 0.085 fF between LP and
-LN and 0.065 fF between DIP and DIN. Reversing one latch PMOS unit by hand at 0.5 V, without the
-wiring capacitors, moves LP by 0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same corner. The row needs
-a defined Vds across the latch PMOS in the bench, and it stays open until then.
+**The imbalance at ss_125C_1v62 is still 0.26 fF at 0.25 V common mode.** The same bench at that
+corner reads 0.17, 0.26, 0.08 and 0.17 fF at 0, 0.25, 0.5 and 0.75 V (2026-12-20). This is not a
+drawn asymmetry. The extracted devices are the same on both sides, and the wiring of LP and LN
+differs by 0.08 fF. With all four nodes held at 0 V the latch PMOS sit at exactly Vds = 0, and
+ngspice takes each unit's source and drain from the sign of a residue near 1e-25 V, which here
+reversed two of them. In a scratch AC run of the bench's own deck at 0.25 V, holding DIP and DIN
+1 pV away from LP and LN (either sign) gave 0.085 fF between LP and LN and 0.065 fF between DIP
+and DIN. Reversing one latch PMOS unit by hand at 0.5 V, without the wiring capacitors, moves LP
+by 0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same corner. The row
+needs a defined Vds across the latch PMOS in the bench, and it stays open until then.
