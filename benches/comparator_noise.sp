@@ -26,11 +26,14 @@ epair_p pair_inp common diff 0 0.5
 epair_n pair_inn common diff 0 -0.5
 
 * integration phase, with CLK high and the integrating and latch nodes held at their reset level
+* The latch nodes sit 1 mV above the integrating nodes. With all four at exactly 0 V the latch
+* PMOS have no drain-source voltage, and ngspice takes each unit's source from the sign of a
+* numerical residue, which moved a node's capacitance by up to 0.2 fF on the drawn comparator.
 xpair vdd 0 vdd pair_inp pair_inn pair_outp pair_outn comparator
 vhold_dip xpair.dip 0 0
 vhold_din xpair.din 0 0
-vhold_lp xpair.lp 0 0
-vhold_ln xpair.ln 0 0
+vhold_lp xpair.lp 0 1m
+vhold_ln xpair.ln 0 1m
 hsense_dip pair_sense_p 0 vhold_dip 1
 hsense_din pair_sense_n 0 vhold_din 1
 

@@ -259,5 +259,7 @@ ngspice takes each unit's source and drain from the sign of a residue near 1e-25
 reversed two of them. In a scratch AC run of the bench's own deck at 0.25 V, holding DIP and DIN
 1 pV away from LP and LN (either sign) gave 0.085 fF between LP and LN and 0.065 fF between DIP
 and DIN. Reversing one latch PMOS unit by hand at 0.5 V, without the wiring capacitors, moves LP
-by 0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same corner. The row
-needs a defined Vds across the latch PMOS in the bench, and it stays open until then.
+by 0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same corner. The noise
+bench now holds LP and LN 1 mV above DIP and DIN, which defines the latch PMOS orientation alike
+on both sides, and it reads 0.075 to 0.078 fF at every corner and common mode
+(`signoff sim signoff/adc.toml comparator_noise` at the four corners, 2026-12-20).
