@@ -11,7 +11,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 CROSSED := sf_n40C_1v62,sf_125C_1v98,fs_n40C_1v62,fs_125C_1v98,ss_n40C_1v98,ss_125C_1v98,ff_n40C_1v62,ff_125C_1v62,ff_n40C_1v98,ss_125C_1v62_passives_low,ff_125C_1v98_passives_high
-CROSSED_BENCHES := comparator_delay comparator_noise cdac_settling sampler converter
+CROSSED_BENCHES := comparator_delay comparator_noise cdac_settling sampler startup converter
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlists cosim layout layout-png test sim check crossed scurve clean
@@ -56,6 +56,7 @@ check: all
 # each block's short bench once at the crossed corners, outside CI
 crossed: all
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+	$(PYTHON) scripts/crossed_table.py benches/crossed_corners.toml build/crossed/spec/values.csv $(CROSSED) > build/crossed/table.md
 
 # transient check of the comparator noise estimate, a few minutes, not part of CI
 scurve: netlists
