@@ -54,8 +54,9 @@ check: all
 	done; exit $$status
 
 # each block's short bench once at the crossed corners, outside CI
+# A missed row is a record here, not a stop, so the table is written whatever sim returns.
 crossed: all
-	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+	-signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 	$(PYTHON) scripts/crossed_table.py benches/crossed_corners.toml build/crossed/spec/values.csv $(CROSSED) > build/crossed/table.md
 
 # transient check of the comparator noise estimate, a few minutes, not part of CI
