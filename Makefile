@@ -28,12 +28,12 @@ cosim: build/cosim/sar_cosim.so
 build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
-# comparator and SR latch, redrawn every time (seconds)
+# comparator, SR latch and clock gate, redrawn every time (seconds)
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1
-	test -s build/layout/comparator.mag && test -s build/layout/sr_latch.mag && test -s build/layout/comparator.gds
+	test -s build/layout/comparator.mag && test -s build/layout/sr_latch.mag && test -s build/layout/clock_gate.mag && test -s build/layout/comparator.gds
 
 # doc/comparator_layout.png is made by this target
 layout-png: layout

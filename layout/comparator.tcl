@@ -1,4 +1,4 @@
-# Comparator and SR latch, drawn with the kit's device generators
+# Comparator, SR latch and clock gate, drawn with the kit's device generators
 
 # Device sizes (um)
 set wpair 4.0;   set lpair 0.35;  # four units a side, 16 um
@@ -13,6 +13,8 @@ set wbuf2n 1.0;   set wbuf2p 2.0
 set wcap 8.4
 set wsrn 0.5;  set wsrp 2.0
 set wqn 0.5;   set wqp 1.0
+set wenn 0.5;  set wenp 1.0
+set wgaten 0.5;  set wgatep 2.0
 
 # Placement grid (um)
 set pitch 1.4
@@ -150,6 +152,10 @@ set usrn [device nfet_01v8 $wsrn 0.15]
 set usrp [device pfet_01v8 $wsrp 0.15]
 set uqn [device nfet_01v8 $wqn 0.15]
 set uqp [device pfet_01v8 $wqp 0.15]
+set uenn [device nfet_01v8 $wenn 0.15]
+set uenp [device pfet_01v8_hvt $wenp 0.15]
+set ugaten [device nfet_01v8 $wgaten 0.15]
+set ugatep [device pfet_01v8_hvt $wgatep 0.15]
 set ucap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $wcap l $wcap]
 
 load comparator
@@ -442,6 +448,38 @@ pin R 4 m1 $xr -1.5
 pin Q 5 m1 $x0 -2.0
 pin QB 6 m1 $x5 -2.0
 save sr_latch
+
+# Clock gate, the SR latch's columns with the enable inverter in front
+load clock_gate
+snap internal
+set x0 [expr {-$cp}];  set x1 0;  set x2 $cp
+box [um [expr {$x0-2.0}]] [um -4.5] [um [expr {$x2+2.0}]] [um -2.2]
+paint nwell
+rail p $ysn [expr {$x0-1.6}] [expr {$x2+1.6}]
+rail n $ysp [expr {$x0-1.6}] [expr {$x2+1.6}]
+set xen  [column $uenn $uenp $x0 -1 $yn $yp $wenn $wenp $ysn $ysp]
+set xenb [column $ugaten $ugatep $x1 -1 $yn $yp $wgaten $wgatep $ysn $ysp 1 1 0]
+set xclk [column $ugaten $ugatep $x2 -1 $yn $yp $wgaten $wgatep $ysn $ysp 1 0 1]
+
+# ENB and OUT
+hwire m2 -0.9 $x0 $xenb
+foreach x [list $x0 $xenb] {via 1 $x -0.9}
+vwire m1 $x1 -1.73 -0.22 0.23
+hwire m2 -1.6 $x1 $x2
+foreach x [list $x1 $x2] {via 1 $x -1.6}
+
+# Series PMOS midpoint
+via 1 [expr {$x1+0.6}] -2.78
+hwire m2 -2.78 [expr {$x1+0.6}] [expr {$x2-0.6}]
+vwire m2 [expr {$x2-0.6}] -3.22 -2.78
+via 1 [expr {$x2-0.6}] -3.22
+
+pin VDD 1 m2 $x1 $ysp
+pin VSS 2 m2 $x1 $ysn
+pin CLK 3 m1 $xclk -1.5
+pin EN 4 m1 $xen -1.5
+pin OUT 5 m1 $x2 -2.0
+save clock_gate
 writeall force
 
 # GDS for the picture only, as sign-off reads the .mag files

@@ -42,11 +42,4 @@ C {lab_pin.sym} 640 -110 0 0 {name=l21 lab=OUT}
 C {lab_pin.sym} 600 -80 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 640 -50 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 640 -80 0 0 {name=l24 lab=VSS}
-T {estimated wire loads} 900 -420 0 0 0.2 0.2 {}
-C {capa.sym} 920 -300 0 0 {name=Cwenb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 -330 0 0 {name=l25 lab=ENB}
-C {lab_pin.sym} 920 -270 0 0 {name=l26 lab=VSS}
-C {capa.sym} 1000 -300 0 0 {name=Cwout m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -330 0 0 {name=l27 lab=OUT}
-C {lab_pin.sym} 1000 -270 0 0 {name=l28 lab=VSS}
 T {PMOS in hvt, against 200 nA per um of leakage at ff, 125 C} -560 -380 0 0 0.2 0.2 {}
