@@ -40,7 +40,8 @@ C {lab_pin.sym} -1360 120 0 1 {name=l17 lab=sample_buf}
 C {lab_pin.sym} -1360 180 0 1 {name=l18 lab=VSS}
 T {10 fF load keeps the overshoot of sample_buf small} -1300 140 0 0 0.2 0.2 {}
 T {delay, about 0.4 ns} -510 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -425 -350 0 0 {name=Mdelay1_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS that are off while tracking are L = 0.18, which leaks about 1 nA per um at ff, 125 C (150 nA at L = 0.15)} -510 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -425 -350 0 0 {name=Mdelay1_p L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -405 -320 0 1 {name=l19 lab=delay}
 C {lab_pin.sym} -445 -350 0 0 {name=l20 lab=sample_buf}
 C {lab_pin.sym} -405 -380 0 1 {name=l21 lab=VDD}
@@ -68,7 +69,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -425 220 0 0 {name=Cdelay2 model=cap_mim_m3_1 
 C {lab_pin.sym} -425 190 0 1 {name=l37 lab=sample_late}
 C {lab_pin.sym} -425 250 0 1 {name=l38 lab=VSS}
 T {20 fF} -365 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -425 350 0 0 {name=Mlate_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -425 350 0 0 {name=Mlate_p L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -405 380 0 1 {name=l39 lab=sample_late_n}
 C {lab_pin.sym} -445 350 0 0 {name=l40 lab=sample_late}
 C {lab_pin.sym} -405 320 0 1 {name=l41 lab=VDD}
@@ -80,12 +81,12 @@ C {lab_pin.sym} -405 480 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} -405 450 0 1 {name=l46 lab=VSS}
 T {discharge = sample_buf nand sample_late} 425 -420 0 0 0.3 0.3 {}
 T {It rises at once when SAMPLE falls and drops only after the gate has charged.} 425 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 510 -330 0 0 {name=Mnand_ap L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 510 -330 0 0 {name=Mnand_ap L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 530 -300 0 1 {name=l47 lab=discharge}
 C {lab_pin.sym} 490 -330 0 0 {name=l48 lab=sample_buf}
 C {lab_pin.sym} 530 -360 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 530 -330 0 1 {name=l50 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -330 0 0 {name=Mnand_bp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -330 0 0 {name=Mnand_bp L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -300 0 1 {name=l51 lab=discharge}
 C {lab_pin.sym} 830 -330 0 0 {name=l52 lab=sample_late}
 C {lab_pin.sym} 870 -360 0 1 {name=l53 lab=VDD}
@@ -110,37 +111,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1615 -300 0 0 {name=Cboot model=cap_mim_m3_1 W
 C {lab_pin.sym} 1615 -330 0 1 {name=l65 lab=boost_high}
 C {lab_pin.sym} 1615 -270 0 1 {name=l66 lab=boost_low}
 T {0.5 pF boot capacitor} 1675 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1615 -130 0 0 {name=Mrecharge L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1615 -130 0 0 {name=Mrecharge L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1635 -100 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1595 -130 0 0 {name=l68 lab=gate}
 C {lab_pin.sym} 1635 -160 0 1 {name=l69 lab=boost_high}
 C {lab_pin.sym} 1635 -130 0 1 {name=l70 lab=boost_high}
 T {recharges the boot capacitor to VDD in hold} 1675 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1615 30 0 0 {name=Mdischarge L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1615 30 0 0 {name=Mdischarge L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1635 0 0 1 {name=l71 lab=boost_low}
 C {lab_pin.sym} 1595 30 0 0 {name=l72 lab=discharge}
 C {lab_pin.sym} 1635 60 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1635 30 0 1 {name=l74 lab=VSS}
-T {kept moderate for the gate to follow the falling bottom plate} 1675 20 0 0 0.2 0.2 {}
+T {weak, so that the gate can follow the falling bottom plate through Mgate_down} 1675 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1615 180 0 0 {name=Mhold L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1635 150 0 1 {name=l75 lab=boost_low}
 C {lab_pin.sym} 1595 180 0 0 {name=l76 lab=sample_late_n}
 C {lab_pin.sym} 1635 210 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1635 180 0 1 {name=l78 lab=VSS}
 T {holds the bottom plate while the gate charges, and clamps it late in hold} 1675 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2550 -300 0 0 {name=Mgate_up L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 -300 0 0 {name=Mgate_up L=0.18 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 -270 0 1 {name=l79 lab=gate}
 C {lab_pin.sym} 2530 -300 0 0 {name=l80 lab=gate_control}
 C {lab_pin.sym} 2570 -330 0 1 {name=l81 lab=boost_high}
 C {lab_pin.sym} 2570 -300 0 1 {name=l82 lab=boost_high}
-T {lvt: still on at ss, -40 C while the boosted gate falls} 2610 -310 0 0 0.2 0.2 {}
+T {L = 0.18: 7 nA off through hold at ff, 125 C, where an lvt 4/0.35 leaked 2.5 uA. VIN of drive at turn-off} 2610 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 -130 0 0 {name=Mgate_down L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2570 -160 0 1 {name=l83 lab=gate}
 C {lab_pin.sym} 2530 -130 0 0 {name=l84 lab=gate_control}
 C {lab_pin.sym} 2570 -100 0 1 {name=l85 lab=boost_low}
 C {lab_pin.sym} 2570 -130 0 1 {name=l86 lab=boost_low}
 T {lvt: ties the gate to the bottom plate early in turn-off} 2610 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2550 30 0 0 {name=Mcontrol_up L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 30 0 0 {name=Mcontrol_up L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 60 0 1 {name=l87 lab=gate_control}
 C {lab_pin.sym} 2530 30 0 0 {name=l88 lab=sample_buf}
 C {lab_pin.sym} 2570 0 0 1 {name=l89 lab=VDD}

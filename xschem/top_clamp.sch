@@ -10,7 +10,8 @@ C {ipin.sym} -560 -500 0 0 {name=p3 lab=RST_N}
 C {iopin.sym} -560 -470 0 0 {name=p4 lab=TOP_P}
 C {iopin.sym} -560 -440 0 0 {name=p5 lab=TOP_N}
 T {reset inverter} -200 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -340 0 0 {name=Mreset_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS at L = 0.18, as it is off whenever the converter runs} -200 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -340 0 0 {name=Mreset_p L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -310 0 1 {name=l1 lab=clamp}
 C {lab_pin.sym} -120 -340 0 0 {name=l2 lab=RST_N}
 C {lab_pin.sym} -80 -370 0 1 {name=l3 lab=VDD}
