@@ -123,12 +123,12 @@ C {lab_pin.sym} 1595 30 0 0 {name=l72 lab=discharge}
 C {lab_pin.sym} 1635 60 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1635 30 0 1 {name=l74 lab=VSS}
 T {weak, so that the gate can follow the falling bottom plate through Mgate_down} 1675 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1615 180 0 0 {name=Mhold L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1615 180 0 0 {name=Mhold L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1635 150 0 1 {name=l75 lab=boost_low}
 C {lab_pin.sym} 1595 180 0 0 {name=l76 lab=sample_late_n}
 C {lab_pin.sym} 1635 210 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1635 180 0 1 {name=l78 lab=VSS}
-T {holds the bottom plate while the gate charges, and clamps it late in hold} 1675 170 0 0 0.2 0.2 {}
+T {holds the bottom plate while the gate charges, and clamps it late in hold. At 4 um the plate dips less below ground at ff as the gate draws on the boot capacitor} 1675 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2550 -300 0 0 {name=Mgate_up L=0.18 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 -270 0 1 {name=l79 lab=gate}
 C {lab_pin.sym} 2530 -300 0 0 {name=l80 lab=gate_control}

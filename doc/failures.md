@@ -147,6 +147,55 @@ boosted gate was left behind at turn-off: the sampler bench read 1.081 x VDD at 
 the limit. The device is back at 4/0.35, and its leakage (9.8 uW for both samplers) stays in
 the hot power.
 
+**Hot power at 102.8 uW after the comparator's tail switch, not the 82 uW expected.** The
+converter bench gives 102.8 uW at ff_125C_1v98 (92.3 uW from VDD, 10.5 uW from VREF) and
+66.4 uW at tt_27C_1v80 (`signoff sim signoff/adc.toml converter --corner CORNER --samples 0`,
+2026-12-20). We split VDD in a scratch copy of the converter deck, with one meter for each
+block, and averaged over the same frames:
+
+| Block | ff_125C_1v98 | tt_27C_1v80 |
+|---|---|---|
+| Comparator | 76.6 uW | 48.8 uW |
+| Both samplers | 10.3 uW | 2.1 uW |
+| Buffer chains of both arrays | 1.8 uW | 1.3 uW |
+| SR latch | 1.8 uW | 0.7 uW |
+| Clock gate | 1.6 uW | 1.1 uW |
+| Top-plate clamp | 0.3 uW | 0.0 uW |
+| VREF | 10.5 uW | 12.6 uW |
+
+The leakage came from scratch idle decks of the core, with SAMPLE held low or high, every bank at
+VREF or at VSS, the comparator in reset, and each device's current read at 400 ns. At
+ff_125C_1v98 they drew 6.5 uA from VDD in hold and 3.6 uA while tracking, about 11 uW over a
+frame. In hold the leakers were the samplers' lvt gate devices (2.47 uA each), the SR latch
+(0.58 uA), the comparator (0.38 uA) and the clamp's inverter PMOS (0.15 uA). While tracking they
+were the sampler PMOS of 0.15 um length that are off then (delay stages, NAND, gate-control
+pull-up, recharge device), 0.15 to 0.2 uA each and about 1 uA a sampler. At tt_27C_1v80 the
+idle draw is 0.02 uA, so the 66.4 uW there is dynamic. Scaled by (1.98/1.8)^2, its VDD part is
+65.2 uW at 1.98 V, and with the 10.5 uW from VREF the dynamic part alone comes to 75.7 uW. The
+comparator also draws more charge per decision at ff_125C_1v98 (1.94 pC) than at tt_27C_1v80
+(1.36 pC), which was not traced further.
+
+**Regular-Vt gate device at L = 0.18 left the gate behind at turn-off (1.063 at ss_n40C_1v62).**
+A pfet_01v8 of 6/0.18 leaks about 7 nA through hold at ff_125C_1v98, where the lvt 4/0.35
+leaked 2.5 uA, and drives nearly as well (85% at ss_n40C_1v62) with the input's full 1.5 V of
+overdrive at turn-off. It stops
+conducting, though, once the boosted plate is within about 0.9 V of gate_control, and the bottom
+plate then fell faster than Mgate_down pulled the gate down, leaving 1.722 V between the gate and
+the bottom plate. Scratch copies of the sampler deck at ss_n40C_1v62 gave 1.074 with an hvt
+8/0.15, 1.049 with Mgate_down at 8 um, 1.052 with a gate device of 8 um and Mgate_down at 12 um,
+1.051 with the discharge device at 0.8 um and 1.039 with it at 0.6 um, where sample_buf's
+overshoot sets the figure again. The weaker discharge and the wider gate device then let the
+bottom plate dip below ground at turn-on at ff_125C_1v98, as the gate draws on the boot
+capacitor (2.07 V from the bottom plate to discharge, 1.044). A hold device of 4 um in place of
+3 um brought that to 1.038. The gate device is now 6/0.18, the discharge device 0.6/0.15 and the
+hold device 4/0.15.
+
+**Sampler PMOS leaked while tracking.** The PMOS that are off while SAMPLE is high (the first delay
+stage, the inverter after the second, the NAND pair, the gate-control pull-up and the recharge device) were
+0.15 um long and leaked 0.15 to 0.2 uA each at ff_125C_1v98. They are now 0.18 um long, which
+leaks about 1 nA per um there. The input inverter's PMOS stays at 0.15 um, because at 0.18 um
+the overshoot of sample_n set 1.042 at ss_n40C_1v62.
+
 **Sampler bench took six minutes a corner.** It ran four frames at a fixed 0.05 ns step with
 five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V onto a top plate
 at 0 V in frame 0, the P side in frame 1, which also holds for the droop), one fixture that
