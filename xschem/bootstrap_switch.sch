@@ -134,7 +134,7 @@ C {lab_pin.sym} 2570 -270 0 1 {name=l79 lab=gate}
 C {lab_pin.sym} 2530 -300 0 0 {name=l80 lab=gate_control}
 C {lab_pin.sym} 2570 -330 0 1 {name=l81 lab=boost_high}
 C {lab_pin.sym} 2570 -300 0 1 {name=l82 lab=boost_high}
-T {L = 0.18: 7 nA off through hold at ff, 125 C, where an lvt 4/0.35 leaked 2.5 uA. VIN of drive at turn-off} 2610 -310 0 0 0.2 0.2 {}
+T {regular Vt at L = 0.18: 7 nA through hold at ff, 125 C, against 2.5 uA for an lvt 4/0.35, and still VIN of drive at turn-off} 2610 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 -130 0 0 {name=Mgate_down L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2570 -160 0 1 {name=l83 lab=gate}
 C {lab_pin.sym} 2530 -130 0 0 {name=l84 lab=gate_control}

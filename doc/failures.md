@@ -148,10 +148,10 @@ the limit. The device is back at 4/0.35, and its leakage (9.8 uW for both sample
 the hot power.
 
 **Hot power at 102.8 uW after the comparator's tail switch, not the 82 uW expected.** The
-converter bench gives 102.8 uW at ff_125C_1v98 (92.3 uW from VDD, 10.5 uW from VREF) and
-66.4 uW at tt_27C_1v80 (`signoff sim signoff/adc.toml converter --corner CORNER --samples 0`,
-2026-12-20). We split VDD in a scratch copy of the converter deck, with one meter for each
-block, and averaged over the same frames:
+converter bench gives 102.8 uW at ff_125C_1v98 (92.3 uW from VDD, 10.5 uW from VREF) and 66.4 uW
+at tt_27C_1v80 (`signoff sim signoff/adc.toml converter --corner CORNER --samples 0`, 2026-12-20).
+We split VDD in a scratch copy of the converter deck, with one meter for each block, and averaged
+over the same frames:
 
 | Block | ff_125C_1v98 | tt_27C_1v80 |
 |---|---|---|
@@ -164,37 +164,56 @@ block, and averaged over the same frames:
 | VREF | 10.5 uW | 12.6 uW |
 
 The leakage came from scratch idle decks of the core, with SAMPLE held low or high, every bank at
-VREF or at VSS, the comparator in reset, and each device's current read at 400 ns. At
-ff_125C_1v98 they drew 6.5 uA from VDD in hold and 3.6 uA while tracking, about 11 uW over a
-frame. In hold the leakers were the samplers' lvt gate devices (2.47 uA each), the SR latch
-(0.58 uA), the comparator (0.38 uA) and the clamp's inverter PMOS (0.15 uA). While tracking they
-were the sampler PMOS of 0.15 um length that are off then (delay stages, NAND, gate-control
-pull-up, recharge device), 0.15 to 0.2 uA each and about 1 uA a sampler. At tt_27C_1v80 the
-idle draw is 0.02 uA, so the 66.4 uW there is dynamic. Scaled by (1.98/1.8)^2, its VDD part is
-65.2 uW at 1.98 V, and with the 10.5 uW from VREF the dynamic part alone comes to 75.7 uW. The
-comparator also draws more charge per decision at ff_125C_1v98 (1.94 pC) than at tt_27C_1v80
-(1.36 pC), which was not traced further.
+VREF or at VSS, the comparator in reset, and each device's current read at 400 ns. At ff_125C_1v98
+they drew 6.5 uA from VDD in hold and 3.6 uA while tracking, about 11 uW over a frame. In hold the
+leakers were the samplers' lvt gate devices (2.47 uA each), the SR latch (0.58 uA), the comparator
+(0.38 uA) and the clamp's inverter PMOS (0.15 uA). While tracking they were the sampler PMOS of
+0.15 um length that are off then (delay stages, NAND, gate-control pull-up, recharge device), 0.15
+to 0.2 uA each and about 1 uA a sampler. At tt_27C_1v80 the idle draw is 0.02 uA, so the 66.4 uW
+there is dynamic. Scaled by (1.98/1.8)^2, its VDD part is 65.2 uW at 1.98 V, and with the 10.5 uW
+from VREF the dynamic part alone comes to 75.7 uW. The comparator also draws more charge per
+decision at ff_125C_1v98 (1.93 pC) than at tt_27C_1v80 (1.35 pC), which was not traced further.
 
-**Regular-Vt gate device at L = 0.18 left the gate behind at turn-off (1.063 at ss_n40C_1v62).**
-A pfet_01v8 of 6/0.18 leaks about 7 nA through hold at ff_125C_1v98, where the lvt 4/0.35
-leaked 2.5 uA, and drives nearly as well (85% at ss_n40C_1v62) with the input's full 1.5 V of
-overdrive at turn-off. It stops
-conducting, though, once the boosted plate is within about 0.9 V of gate_control, and the bottom
-plate then fell faster than Mgate_down pulled the gate down, leaving 1.722 V between the gate and
-the bottom plate. Scratch copies of the sampler deck at ss_n40C_1v62 gave 1.074 with an hvt
-8/0.15, 1.049 with Mgate_down at 8 um, 1.052 with a gate device of 8 um and Mgate_down at 12 um,
-1.051 with the discharge device at 0.8 um and 1.039 with it at 0.6 um, where sample_buf's
-overshoot sets the figure again. The weaker discharge and the wider gate device then let the
-bottom plate dip below ground at turn-on at ff_125C_1v98, as the gate draws on the boot
-capacitor (2.07 V from the bottom plate to discharge, 1.044). A hold device of 4 um in place of
-3 um brought that to 1.038. The gate device is now 6/0.18, the discharge device 0.6/0.15 and the
+**Regular-Vt gate device at L = 0.18 left the gate behind at turn-off (1.063 at ss_n40C_1v62).** A
+pfet_01v8 of 6/0.18 leaks about 7 nA through hold at ff_125C_1v98, where the lvt 4/0.35 leaked 2.5
+uA, and drives nearly as well (85% at ss_n40C_1v62) with the input's full 1.5 V of overdrive at
+turn-off. It stops conducting, though, once the boosted plate is within about 0.9 V of
+gate_control, and the bottom plate then fell faster than Mgate_down pulled the gate down, leaving
+1.722 V between the gate and the bottom plate. Scratch copies of the sampler deck at ss_n40C_1v62
+gave 1.074 with an hvt 8/0.15, 1.049 with Mgate_down at 8 um, 1.052 with a gate device of 8 um and
+Mgate_down at 12 um, 1.051 with the discharge device at 0.8 um and 1.039 with it at 0.6 um, where
+sample_buf's overshoot sets the figure again. The weaker discharge and the wider gate device then
+let the bottom plate dip below ground at turn-on at ff_125C_1v98, as the gate draws on the boot
+capacitor (2.07 V from the bottom plate to discharge, 1.044). A hold device of 4 um in place of 3
+um brought that to 1.038. The gate device is now 6/0.18, the discharge device 0.6/0.15 and the
 hold device 4/0.15.
 
-**Sampler PMOS leaked while tracking.** The PMOS that are off while SAMPLE is high (the first delay
-stage, the inverter after the second, the NAND pair, the gate-control pull-up and the recharge device) were
-0.15 um long and leaked 0.15 to 0.2 uA each at ff_125C_1v98. They are now 0.18 um long, which
-leaks about 1 nA per um there. The input inverter's PMOS stays at 0.15 um, because at 0.18 um
-the overshoot of sample_n set 1.042 at ss_n40C_1v62.
+**Sampler PMOS leaked while tracking.** The PMOS that are off while SAMPLE is high (the first
+delay stage, the inverter after the second, the NAND pair, the gate-control pull-up and the
+recharge device) were 0.15 um long and leaked 0.15 to 0.2 uA each at ff_125C_1v98. They are now
+0.18 um long, which leaks about 1 nA per um there. The input inverter's PMOS stays at 0.15 um,
+because at 0.18 um the overshoot of sample_n set 1.042 at ss_n40C_1v62.
+
+**Hot power row missed after these changes: 95.0 uW at ff_125C_1v98.** With the two sampler
+changes above and the clamp's (Power-up) the converter bench gives 95.0 uW at ff_125C_1v98 (84.5
+uW from VDD, 10.5 uW from VREF) and 66.4 uW at tt_27C_1v80 (`signoff sim signoff/adc.toml
+converter --corner ff_125C_1v98,tt_27C_1v80 --samples 0`, 2026-12-20). The idle decks now draw
+1.47 uA in hold and 2.03 uA while tracking, and 0.95 uA of the hold figure is the comparator and
+the SR latch. What is left is dynamic, and the comparator's 76.6 uW with VREF's 10.5 uW is already
+87 uW, over the 75 uW limit with every other block at zero. The row therefore waits on the
+comparator's switched charge. The other rows, each from `signoff sim signoff/adc.toml BENCH
+--corner CORNER --samples 0` on 2026-12-20 with the cells before and after the changes:
+
+| Row | Before | After | Worst corner |
+|---|---|---|---|
+| sampler_stress | 1.0396 | 1.0405 | ss_n40C_1v62 |
+| sampler_stress | 1.0284 | 1.0381 | ff_125C_1v98 |
+| sampler_droop | 0.0053 mV | 0.0053 mV | ff_125C_1v98 |
+| startup_stress | 1.0326 | 1.0430 | ff_125C_1v98 |
+| startup_stress | 1.0379 | 1.0395 | ss_n40C_1v62 |
+| cdac_settling | 0.0037 mV | 0.0037 mV | ss_125C_1v62 |
+| top_plate_excess | 3.04 mV | 5.30 mV | ff_125C_1v98 |
+| converter line error | 0.39 LSB | 0.47 LSB | ff_125C_1v98 |
 
 **Sampler bench took six minutes a corner.** It ran four frames at a fixed 0.05 ns step with
 five on-resistance fixtures. It now runs two frames (the N side samples 1.5 V onto a top plate
@@ -253,6 +272,13 @@ startup --corner ss_n40C_1v62`, 2026-12-20). An lvt clamp and inverter moved tha
 0.04 V only (scratch runs). The bank-switch PMOS now have their n-well on VREF, which cuts the
 coupling to about 0.17 V per volt, and the same run reads a peak of 1.66 V and a stress ratio
 of 1.038, set by normal sampling again.
+
+**Clamp inverter PMOS leaked 0.15 uA whenever the converter runs.** With RST_N high the 0.84/0.15
+PMOS is off across the whole supply, and leaked 0.15 uA at ff_125C_1v98 (scratch idle deck,
+2026-12-20). It is now 0.84/0.18. The start-up bench at ss_n40C_1v62 reads a top-plate peak of
+1.680 V with it and 1.673 V with the old device, with the sampler changes of the same day in both,
+and a stress ratio of 1.0395 in both, set by gate_control's overshoot in normal sampling (`signoff
+sim signoff/adc.toml startup --corner ss_n40C_1v62`, 2026-12-20).
 
 ## Layout
 
