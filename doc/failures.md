@@ -213,6 +213,18 @@ comparator's switched charge. The other rows, each from `signoff sim signoff/adc
 | startup_stress | 1.0379 | 1.0395 | ss_n40C_1v62 |
 | cdac_settling | 0.0037 mV | 0.0037 mV | ss_125C_1v62 |
 | top_plate_excess | 3.04 mV | 5.30 mV | ff_125C_1v98 |
+
+**Smaller integrating capacitors cut the comparator's charge by too little.** With the two
+150 fF MIM capacitors on DIP and DIN cut to 100 fF (6.9 um squares), the converter bench on the
+schematic cells, which carry no wire loads since the layout, gave 83.8 uW at ff_125C_1v98
+against 89.9 uW with 150 fF, and the worst noise there moved from 0.753 to 0.756 mV
+(`signoff sim signoff/adc.toml converter comparator_noise --corner ff_125C_1v98 --samples 0
+--schematic`, scratch copy, 2026-12-20). The drawn comparator adds about 13 uW at that corner
+(102.8 uW extracted before the sampler changes), so the same cut would leave the row near
+90 uW. The capacitors stay at 150 fF. The comparator's switched charge per decision (1.93 pC at
+ff_125C_1v98, 1.35 pC at tt_27C_1v80) is the lever left: the integrating nodes go on charging
+towards VDD after the latch has decided, which a tail cut off by the decision would stop. That
+changes the drawn core and is not tried yet.
 | converter line error | 0.39 LSB | 0.47 LSB | ff_125C_1v98 |
 
 **Sampler bench took six minutes a corner.** It ran four frames at a fixed 0.05 ns step with
