@@ -118,7 +118,8 @@ covers it.
        the design failures. The tail now has a regular-Vt switch stacked on it, which cuts the
        reset leakage but leaves the gain.
      - ``comparator_offset_shift`` (project row, 30 seeds at every corner, mean and 3 sigma
-       within ±1.2 mV) is run and missed, and stands on the pending list with its best figure.
+       within ±1.2 mV) is run on the drawn comparator and missed (worst -5.32 to +5.03 mV at
+       ss_125C_1v62 and 0.75 V), and stands on the pending list with its best figures.
        ``comparator_noise_stretch`` is printed. ``make scurve`` checks the noise estimate's
        integration bandwidth.
    * - DR12
@@ -139,7 +140,9 @@ covers it.
      - Regular-Vt PMOS of 0.15 um in the idle stages are now hvt, and the comparator's tail
        has a regular-Vt switch stacked on it (reset current 10.1 uA to 1.0 uA at
        ff_125C_1v98).
-     - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98).
+     - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98) is run and missed
+       (95.0 uW in the sign-off run of 2026-12-20), and stands on the pending list. The rest is
+       dynamic, most of it the comparator's integrating nodes charging to VDD.
    * - DR15
      - The bank drives are decoded from two flops that change on one edge, so a routed netlist
        may show a pulse on the side that does not fall.
