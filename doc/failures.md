@@ -322,8 +322,8 @@ DIP, DIN, LP and LN. The drawn core has 36.0 fF on DIP, 35.9 fF on DIN, 37.5 fF 
 37.4 fF on LN, couplings between them included (`signoff extract`, 2026-12-20). The worst delay
 at ss_n40C_1v62 rose from 2.85 ns to 3.67 ns at 0.75 V, within the row's 8 ns
 (`signoff sim signoff/comparator.toml comparator_delay --corner ss_n40C_1v62`, 2026-12-20, on
-the layout before the tail switch was added). The noise and offset rows have not been run on the
-extracted netlist yet.
+the layout before the tail switch was added). The noise and offset rows ran on the extracted netlist
+later, in the sign-off run of 2026-12-20 (`make check`).
 
 **The reset switches made DIP and DIN, and LP and LN, up to 0.34 fF apart at ff_125C_1v98.**
 The noise bench read a capacitance imbalance of 0.32, 0.32, 0.02 and 0.34 fF at 0, 0.25, 0.5
