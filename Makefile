@@ -14,7 +14,7 @@ CROSSED := sf_n40C_1v62,sf_125C_1v98,fs_n40C_1v62,fs_125C_1v98,ss_n40C_1v98,ss_1
 CROSSED_BENCHES := comparator_delay comparator_noise cdac_settling sampler startup converter
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists cosim layout layout-png test sim check crossed scurve clean
+.PHONY: all netlists cosim layout layout-png plots test sim check crossed scurve clean
 
 all: netlists cosim layout
 
@@ -39,6 +39,10 @@ layout:
 layout-png: layout
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/png.py \
 		-rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png -rd lyp=$(LYP)
+
+# doc/datasheet_*.png, from the last `make check`
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/adc --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -233,6 +233,27 @@ def main():
     print(f"top_plate_excess_mv = {excess * 1e3:.3f}")
     print(f"vref_charge_pc = {charge * 1e12:.4f}")
 
+    compare_with_model(folder, header, netlist, vdd, vref, levels[:FITTED], codes[:FITTED])
+
+
+def compare_with_model(folder, header, netlist, vdd, vref, levels, codes):
+    """The model's codes for the same levels, from block runs at this corner.
+
+    A mismatch sample's block runs draw their devices in another order than this deck,
+    so their offsets are not this converter's. The comparison is made without mismatch only.
+    """
+    from sundial import model
+
+    if os.environ.get("SIGNOFF_SEED"):
+        print("model comparison left out: a mismatch sample's block runs draw other devices")
+        return
+    parameters = model.measure(folder, header, netlist, vdd, vref, float(os.environ.get("SIGNOFF_TEMP", "27")),
+                               dynamic=False)
+    expected = model.dc_codes(parameters, levels)
+    for level, code, modelled in zip(levels, codes, expected):
+        print(f"level {level * 1e3:+9.3f} mV  transistors {code:4d}  model {modelled:4d}")
+    print(f"model_error_lsb = {np.max(np.abs(codes - expected)):.0f}")
+
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,172 @@
+"""Datasheet plots from a sign-off run's folder (build/signoff/adc by default)."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ["tt_27C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_125C_1v98"]
+DPI = 80
+
+
+def fail(message):
+    sys.exit(f"datasheet_plots: {message}")
+
+
+def read_values(run):
+    path = run / "spec/values.csv"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    with open(path) as table:
+        return list(csv.DictReader(table))
+
+
+def row_against_common_mode(values, row):
+    """Worst value of a row at each corner and common mode, from the run's table."""
+    points = {}
+    for entry in values:
+        if entry["row"] != row:
+            continue
+        found = re.match(r"(\S+) vcm=([\d.]+)", entry["where"])
+        if not found:
+            fail(f"row {row}: unreadable place {entry['where']!r}")
+        key = (found.group(1), float(found.group(2)))
+        points[key] = max(points.get(key, -np.inf), float(entry["value"]))
+    if not points:
+        fail(f"row {row} is not in the run's table")
+    return points
+
+
+def figures(log):
+    text = log.read_text(errors="replace")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+\d.eE]+)\s*$", text)}
+
+
+def bench_runs(run, bench):
+    folders = sorted((run / "spec" / bench).glob("*"))
+    if not folders:
+        fail(f"no runs of {bench} in {run}")
+    return folders
+
+
+def footer(figure, run, what):
+    figure.text(0.01, 0.005, f"scripts/datasheet_plots.py, {what}, from {run}", fontsize=6, color="0.4")
+
+
+def comparator_plot(values, run, out):
+    figure, (delay_axes, noise_axes) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for axes, row, limit, label in ((delay_axes, "comparator_delay", 8, "delay at 1 mV (ns)"),
+                                    (noise_axes, "comparator_noise", 0.9, "input-referred noise, .noise estimate (mV rms)")):
+        points = row_against_common_mode(values, row)
+        for corner in CORNERS:
+            modes = sorted(mode for (name, mode) in points if name == corner)
+            axes.plot(modes, [points[(corner, mode)] for mode in modes], marker="o", label=corner)
+        axes.axhline(limit, color="red", linestyle="--", linewidth=1, label="limit")
+        axes.set_xlabel("common mode (V)")
+        axes.set_ylabel(label)
+        axes.grid(alpha=0.3)
+    noise_axes.legend(fontsize=7)
+    figure.suptitle("Comparator, extracted", fontsize=10)
+    footer(figure, run, "rows comparator_delay and comparator_noise")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "datasheet_comparator.png", dpi=DPI)
+
+
+def model_runs(run):
+    """The model's worst-draw records of every corner and sample, with their figures."""
+    records = []
+    for folder in bench_runs(run, "model"):
+        data, log = folder / "model_worst.npz", folder / "command.log"
+        if not data.is_file() or not log.is_file():
+            fail(f"{folder} has no model_worst.npz or command.log")
+        records.append((folder.name, figures(log), np.load(data)))
+    return records
+
+
+def linearity_plot(records, run, out):
+    name, _, data = max(records, key=lambda record: record[1]["dnl_lsb"])
+    codes = np.arange(1, data["dnl"].size + 1)
+    figure, (dnl_axes, inl_axes) = plt.subplots(2, 1, figsize=(8, 4.2), sharex=True)
+    dnl_axes.plot(codes, data["dnl"], linewidth=0.6)
+    inl_axes.plot(codes, data["inl"], linewidth=0.6)
+    for axes, limit, label in ((dnl_axes, 0.8, "DNL (LSB)"), (inl_axes, 1.0, "INL (LSB)")):
+        axes.axhline(limit, color="red", linestyle="--", linewidth=1)
+        axes.axhline(-limit, color="red", linestyle="--", linewidth=1)
+        axes.set_ylabel(label)
+        axes.grid(alpha=0.3)
+    inl_axes.set_xlabel("code")
+    figure.suptitle(f"Model, worst DNL of 100 unit-capacitor draws ({name})", fontsize=10)
+    footer(figure, run, "bench model")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "datasheet_linearity.png", dpi=DPI)
+
+
+def spectrum_plot(records, run, out):
+    name, found, data = min(records, key=lambda record: record[1]["sndr_db"])
+    codes = data["codes"].astype(float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[0] = 0.0
+    level = 10 * np.log10(power / power.max() + 1e-20)
+    frequency = np.arange(level.size) / codes.size * 2.0
+    figure, axes = plt.subplots(figsize=(8, 3.2))
+    axes.plot(frequency, level, linewidth=0.5)
+    axes.set_xlabel("frequency (MHz) at 2 MS/s")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-130, 5)
+    axes.grid(alpha=0.3)
+    axes.set_title(f"Model output, -0.5 dBFS tone, {codes.size} samples, lowest SNDR of 100 draws: "
+                   f"{found['sndr_db']:.1f} dB ({name})", fontsize=9)
+    footer(figure, run, "bench model")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "datasheet_spectrum.png", dpi=DPI)
+
+
+def power_plot(run, out):
+    parts = [("supply_power_uw", "VDD, analog"), ("reference_power_uw", "VREF"), ("logic_power_uw", "logic, routed")]
+    runs = {folder.name: figures(folder / "command.log") for folder in bench_runs(run, "converter")}
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for position, corner in enumerate(CORNERS):
+        if corner not in runs:
+            fail(f"no converter run at {corner}")
+        bottom = 0.0
+        for index, (name, label) in enumerate(parts):
+            if name not in runs[corner]:
+                fail(f"converter run at {corner} printed no {name}")
+            value = runs[corner][name]
+            axes.bar(position, value, bottom=bottom, color=f"C{index}", label=label if position == 0 else None)
+            bottom += value
+        axes.text(position, bottom + 2, f"{bottom:.0f}", ha="center", fontsize=8)
+    axes.axhline(150, color="red", linestyle="--", linewidth=1, label="limit at typical")
+    axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
+    axes.set_ylabel("power at 2 MS/s (uW)")
+    axes.legend(fontsize=7)
+    footer(figure, run, "bench converter")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "datasheet_power.png", dpi=DPI)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/adc"))
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    arguments = parser.parse_args()
+    if not arguments.run.is_dir():
+        fail(f"{arguments.run} is not a run folder")
+
+    values = read_values(arguments.run)
+    comparator_plot(values, arguments.run, arguments.out)
+    records = model_runs(arguments.run)
+    linearity_plot(records, arguments.run, arguments.out)
+    spectrum_plot(records, arguments.run, arguments.out)
+    power_plot(arguments.run, arguments.out)
+
+
+if __name__ == "__main__":
+    main()
