@@ -53,7 +53,7 @@ def run_deck(folder, name, text):
 
 def fresh_folder(folder, name):
     # A result left by an earlier run must not stand in for this one.
-    path = Path(folder) / name
+    path = Path(folder).resolve() / name
     path.mkdir(parents=True, exist_ok=True)
     for old in path.glob("*.txt"):
         old.unlink()
@@ -213,21 +213,35 @@ def noise_deck(header, netlist, common_mode):
 {body}"""
 
 
+def nominal_header(header, folder):
+    """A copy of the header with device mismatch switched off."""
+    text, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=\S+$", ".param MC_MM_SWITCH=0", Path(header).read_text())
+    if count != 1:
+        raise SystemExit(f"{header}: {count} lines set MC_MM_SWITCH, not one")
+    path = folder / "header_nominal.spice"
+    path.write_text(text)
+    return path
+
+
 def comparator_noise_mv(folder, header, netlist, vdd, common_modes):
     """Input-referred noise (mV rms) at each common mode, by the noise bench's deck and reduction.
 
-    That deck measures one common mode and writes fixed file names, so each common mode takes
-    its own run in its own folder.
+    The deck runs without device mismatch. Its transient decides a +-1 mV input both ways and its
+    held pair must carry currents within 5% of each other, which a sample's offset of several mV
+    breaks, while mismatch moves the noise itself by a few percent at most. The deck measures one
+    common mode and writes fixed file names, so each common mode takes its own run.
     """
     common_modes = [float(mode) for mode in common_modes]
     if not common_modes:
         raise SystemExit("no common mode to simulate")
+    work = fresh_folder(folder, "noise")
+    header = nominal_header(header, work)
     noise = []
     for index, mode in enumerate(common_modes):
-        work = fresh_folder(folder, f"noise_{index}")
-        run_deck(work, "noise", noise_deck(header, netlist, mode))
+        point = fresh_folder(work, f"vcm_{index}")
+        run_deck(point, "noise", noise_deck(header, netlist, mode))
         try:
-            figures = noise_post().noise_figures(work)
+            figures = noise_post().noise_figures(point)
         except (OSError, ValueError) as error:
             raise SystemExit(f"noise at {mode:g} V: {error}")
         noise.append(figures["noise_mv"])

@@ -134,22 +134,53 @@ def write_noise_files(folder, pair, gain):
     (folder / "noise_terms.txt").write_text(f"t_int 1e-09\nt_regen 2.5e-10\ngain_int {gain}\nnoise_reset_mv 0.3\n")
 
 
+def write_header(folder, switch=1):
+    path = folder / "header.spice"
+    path.write_text(f"* tt sample 1\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n.option seed=1\n")
+    return path
+
+
 def test_noise_through_the_bench_reduction(tmp_path, monkeypatch):
     # 10 nV/sqrt(Hz) over 500 MHz is 0.2236 mV, with 0.3 mV of released-node kT/C; 20 nV is 0.4472 mV
     levels = iter([10e-9, 20e-9])
+    decks = []
 
     def fake_run(folder, name, text):
+        decks.append(text)
         write_noise_files(folder, next(levels), 2.0)
 
     monkeypatch.setattr(blocks, "run_deck", fake_run)
-    noise = blocks.comparator_noise_mv(tmp_path, "header.spice", "cells.spice", VDD, [0.0, 0.75])
+    noise = blocks.comparator_noise_mv(tmp_path, write_header(tmp_path), "cells.spice", VDD, [0.0, 0.75])
     assert noise == pytest.approx([np.hypot(0.2236068, 0.3), np.hypot(0.4472136, 0.3)], rel=1e-4)
+    assert ".param vcm=0\n" in decks[0] and ".param vcm=0.75\n" in decks[1]
+
+
+def test_noise_runs_without_mismatch(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        write_noise_files(folder, 10e-9, 2.0)
+
+    monkeypatch.setattr(blocks, "run_deck", fake_run)
+    blocks.comparator_noise_mv(tmp_path, write_header(tmp_path), "cells.spice", VDD, [0.5])
+    included = re.search(r'(?m)^\.include "(.*header.*)"$', decks[0])[1]
+    assert ".param MC_MM_SWITCH=0\n" in Path(included).read_text()
+    assert "MC_MM_SWITCH=1" not in Path(included).read_text()
+
+
+def test_header_without_the_mismatch_switch_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_deck", lambda folder, name, text: write_noise_files(folder, 10e-9, 2.0))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n")
+    with pytest.raises(SystemExit):
+        blocks.comparator_noise_mv(tmp_path, header, "cells.spice", VDD, [0.5])
 
 
 def test_noise_with_a_bad_gain_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_deck", lambda folder, name, text: write_noise_files(folder, 10e-9, 0))
     with pytest.raises(SystemExit):
-        blocks.comparator_noise_mv(tmp_path, "header.spice", "cells.spice", VDD, [0.0])
+        blocks.comparator_noise_mv(tmp_path, write_header(tmp_path), "cells.spice", VDD, [0.0])
 
 
 # Top plate
