@@ -79,9 +79,16 @@ def test_offset_at_the_end_of_the_range_fails():
 def test_undecided_step_fails(tmp_path):
     searches = blocks.read_steps(case("blocks_offset_steps.txt", tmp_path), 2)
     steps = list(searches[0])
-    steps[5] = (steps[5][0], np.copysign(0.3, steps[5][1]))
+    steps[5] = (steps[5][0], np.copysign(5e-3, steps[5][1]))
     with pytest.raises(SystemExit):
         blocks.bisection_offset(steps, VDD)
+
+
+def test_regenerating_step_counts_by_its_sign(tmp_path):
+    searches = blocks.read_steps(case("blocks_offset_steps.txt", tmp_path), 2)
+    steps = list(searches[1])
+    steps[12] = (steps[12][0], np.copysign(0.3, steps[12][1]))
+    assert blocks.bisection_offset(steps, VDD) == blocks.bisection_offset(searches[1], VDD)
 
 
 def test_step_off_the_search_fails(tmp_path):
