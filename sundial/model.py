@@ -29,8 +29,7 @@ DRAW_SEED = 20261220
 # comparator noise is simulated at these common modes and interpolated
 NOISE_LEVELS = np.array([0.0, 0.25, 0.5, 0.75])
 
-# the sampler's droop run: differential droop after this hold, with this differential input
-DROOP_TIME = 300e-9
+# differential input of the droop run
 DROOP_INPUT = 1.5
 
 # the sampler's distortion, a shortened record of its own bench
@@ -50,7 +49,7 @@ class Parameters:
     offsets: np.ndarray          # comparator offset at each decision's common mode, volts
     noise: np.ndarray            # comparator input-referred noise there, volts rms
     settling: np.ndarray         # step left on the top plate at the next decision, volts
-    droop: float                 # differential hold droop per second, per volt of held input
+    droop: float                 # growth of the held difference per second, per volt of it
     sampled_noise: float         # differential kT/C, volts rms
     harmonics: dict = field(default_factory=dict)   # sampler harmonic k over the fundamental
 
@@ -83,7 +82,7 @@ def convert(held, parameters, weights, rng=None):
 
     for step in range(BITS):
         # comparator, with its offset and noise at this common mode
-        seen = residue - parameters.droop * times[step] * held
+        seen = residue + parameters.droop * times[step] * held
         if rng is not None:
             seen = seen + parameters.noise[step] * rng.standard_normal(held.shape)
         higher_p = seen > parameters.offsets[step]
@@ -220,7 +219,7 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
 
     offsets = np.asarray(blocks.comparator_offsets_mv(folder, header, netlist, vdd, levels)) * 1e-3
     settling = np.asarray(blocks.settling_mv(folder, header, netlist, vdd, vref)) * 1e-3
-    droop = blocks.droop_mv(folder, header, netlist, vdd, vref) * 1e-3 / DROOP_TIME / DROOP_INPUT
+    droop = blocks.droop_mv(folder, header, netlist, vdd, vref) * 1e-3 / blocks.DROOP_SPAN / DROOP_INPUT
     parameters = Parameters(
         vref=vref, weights=weights, units=units, dummy_units=dummies,
         unit_sigma=unit_sigma(header, width, length), offsets=offsets, noise=np.zeros(BITS),
@@ -235,7 +234,7 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
         parameters,
         noise=np.interp(np.clip(levels, 0, None), NOISE_LEVELS, noise),
         sampled_noise=np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / sampling),
-        harmonics={order: 10 ** (level / 20) for order, level in distortion["harmonics_dbc"].items()})
+        harmonics={order: 10 ** (level / 20) for order, level in distortion["harmonic_dbc"].items()})
 
 
 def dc_codes(parameters, levels):

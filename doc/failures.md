@@ -252,6 +252,24 @@ lose nothing that the rows hold. The old fixtures had tracked for 960 ns when th
 the new one for 155 ns, as in a conversion, which flattens the on-resistance at the top of the
 range at ff_125C_1v98.
 
+**Sampler linearity bench too slow at first.** With 66 frames and a 0.5 ns step limit it took
+2 min 13 s at tt_27C_1v80. A 1 ns limit brings it to about 70 s, and against a 0.2 ns limit with
+reltol 1e-5 THD moved by under 1 dB at -91 dBc.
+
+**Held-value reader rejected a good table.** The table is written with seven digits, so two
+points at a SAMPLE edge of a 33 us run can share a time stamp. The reader now fails only when
+time runs backwards.
+
+**THD at ss_n40C_1v62 is only 1.4 dB inside the limit (-71.4 dBc).** Tracking is clean (HD3 of
+-140 dBc just before SAMPLE falls), a 1 ohm source gave -70.8 dBc, and the on-resistance moves
+only from 103 to 105 ohm over the range. The distortion comes from turn-off. The gate discharge
+device (lvt NMOS from the gate to boost_low) has about VDD less the input as drive, so the
+moment at which the gate comes within 0.6 V of the top plate moves from 0.61 to 1.39 ns after
+SAMPLE starts to fall over the input range, with a bend near the top. Its linear part cancels
+between the sides and the bend remains as HD3 (scratch runs of 32 frames, 2026-12-20). A gate
+discharge whose drive does not follow the input is the fix if the margin is needed. It was not
+tried, because the row holds at every corner.
+
 ## SAR logic
 
 **vlnggen wrote a hidden library and reported success after a Verilator failure.** It names its
@@ -350,3 +368,20 @@ by 0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same co
 bench now holds LP and LN 1 mV above DIP and DIN, which defines the latch PMOS orientation alike
 on both sides, and it reads 0.075 to 0.078 fF at every corner and common mode
 (`signoff sim signoff/adc.toml comparator_noise` at the four corners, 2026-12-20).
+
+## Model
+
+**Settling read on one input showed tails of up to 23 uV.** The comparator's tail node settles in
+reset and puts the same charge on both inputs, while the other input's load, held by a 200 ohm
+source, absorbed it. The other input's load now floats and the settling is read on the
+difference of the two inputs (1.7 uV at most at tt_27C_1v80).
+
+**Noise runs failed at mismatch samples.** The noise deck's 1 mV input cannot overcome an offset
+of several millivolts, and its held pair must balance within 5%. The model's noise runs use a
+copy of the header with MC_MM_SWITCH=0, so the noise is the nominal device's at every sample.
+With seed 2's offset cancelled by hand the noise moved by 1.6% at 0.75 V (scratch run,
+tt_27C_1v80).
+
+**A missing 10 fF dummy unit passed a capacitance test.** pytest.approx has an absolute
+tolerance of 1e-12 by default, far above femtofarads. The tests compare in fF.
+
