@@ -14,9 +14,9 @@ CROSSED := sf_n40C_1v62,sf_125C_1v98,fs_n40C_1v62,fs_125C_1v98,ss_n40C_1v98,ss_1
 CROSSED_BENCHES := comparator_delay comparator_noise cdac_settling sampler startup converter
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists cosim layout layout-png test sim check crossed scurve clean
+.PHONY: all netlists cosim layout flow layout-png test sim check crossed scurve clean
 
-all: netlists cosim layout
+all: netlists cosim layout flow
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,13 @@ cosim: build/cosim/sar_cosim.so
 
 build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+# SAR register routed on sky130hd (a few minutes)
+flow: build/flow/results/sky130hd/sar_logic/base/6_final_tt.sdf
+
+build/flow/results/sky130hd/sar_logic/base/6_final_tt.sdf: rtl/sar_logic.sv scripts/flow.sh \
+		flow/config.mk flow/constraint.sdc flow/cts.tcl flow/load.tcl flow/sdf.tcl
+	bash scripts/flow.sh build/flow
 
 # comparator, SR latch and clock gate, redrawn every time (seconds)
 layout:
