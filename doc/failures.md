@@ -262,6 +262,26 @@ requires exactly one library, renames it, and fails when Verilator fails.
 named block of an `always` is a static initialisation, done once at time 0. The variable is now
 declared and then assigned.
 
+**Yosys stopped on the clock gate's instance name.** The gate instance was named `cell`, which
+is a SystemVerilog keyword, so the slang frontend failed to elaborate while Icarus and Verilator
+took it. It is now `clock_gate`.
+
+**Icarus dropped most of the routed delays.** Its SDF reader splits instance paths at every dot,
+escaped or not, and the generate loop and the flattening gave names such as
+`bank[3].gate.clock_gate.latch`. The banks are now nine named instances, and synthesis flattens
+with `_` between levels. Icarus also failed to compile the kit's cell library whole, on the
+timing model of a cell we do not use (lpflow_bleeder), so the cell files are read as libraries.
+
+**The outputs missed a 2 ns clock-to-output budget at ss_100C_1v60 by up to 0.7 ns.** The stock
+flow built a two-level tree ahead of every clock gate and another behind it, and buffered every
+output port. Its timing repair left the flops at their mapped size. The clock path took 1.36 ns
+and the flop with its output buffer 1.13 ns. The gated clocks now skip the tree builder, the
+output flops are dfrtp_4, the output register's gate is dlclkp_4 and outputs are not buffered.
+That brought the worst path (data) to 2.25 ns, of which 1.13 ns is the flop's own clock to Q
+falling at 1.60 V, and a treeless clock gained only 0.07 ns. The SDC now gives the register
+2.5 ns, which leaves 13.1 ns of the high half for the buffer chains and bank settling (2 and
+9 ns in the plan's budget), and setup slack at ss_100C_1v60 is +0.15 ns with the 5% derate.
+
 ## Power-up
 
 **Top plates lifted to 3.0 V when VREF ramped with the inputs present.** In reset SAMPLE is low
