@@ -120,8 +120,8 @@ module tb_sar_gates;
       toggles_n[k] = 0;
     end
 
-  // Every edge of a drive is counted against the reference, so a drive that
-  // must not move and any second edge within one cycle are both pulses.
+  // Edges of a drive beyond the one the reference calls for in a cycle are counted,
+  // two to a pulse, so a drive that must not move and one that moves back both count.
   always @(dac_p or dac_n) begin
     for (int k = 0; k < 9; k++) begin
       if (dac_p[k] !== last_p[k]) toggles_p[k]++;
@@ -131,8 +131,8 @@ module tb_sar_gates;
     last_n = dac_n;
   end
 
-  function automatic int extra(input int toggles, input bit moves);
-    return toggles > int'(moves) ? toggles - int'(moves) : 0;
+  function automatic int pulses(input int toggles, input bit moves);
+    return toggles > int'(moves) ? (toggles - int'(moves) + 1) / 2 : 0;
   endfunction
 
   always @(posedge clk) begin : reference
@@ -156,8 +156,8 @@ module tb_sar_gates;
 
       // account for the cycle that this edge ends
       for (int k = 0; k < 9; k++) begin
-        drive_pulses += extra(toggles_p[k], expected_p[k] != previous_p[k]);
-        drive_pulses += extra(toggles_n[k], expected_n[k] != previous_n[k]);
+        drive_pulses += pulses(toggles_p[k], expected_p[k] != previous_p[k]);
+        drive_pulses += pulses(toggles_n[k], expected_n[k] != previous_n[k]);
         toggles_p[k] = 0;
         toggles_n[k] = 0;
       end

@@ -48,25 +48,30 @@ def figure(text, name):
     return int(values[0])
 
 
-def simulate_gates(results, folder, frames, decisions=None, seed=1, span=None):
+def simulate_gates(results, folder, frames, decisions=None, seed=1, span=None, design=None):
     """Run the routed netlist with its typical delays for some frames.
 
     With decisions (one list of 10 bits a frame, MSB first) the comparator gives
     those, otherwise random ones from the seed. A span (first, stop) of frames
-    writes their activity to folder/activity.vcd. Returns the run's figures.
+    writes their activity to folder/activity.vcd. A design (Verilog files) runs
+    in place of the routed netlist, with no delay file. Returns the run's figures.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    models = pdk_file("verilog")
     binary = folder / "gates.vvp"
     binary.unlink(missing_ok=True)
-    # Cell models are library files, so only the cells in use are elaborated: one
-    # unused cell's timing model does not compile.
-    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Ttyp", "-o", str(binary), str(TESTBENCH),
-         str(results / "6_final.v"), "-l", str(models / "primitives.v"), "-l", str(models / "sky130_fd_sc_hd.v")],
-        folder / "compile.log")
+    arguments = [f"+frames={frames}", f"+seed={seed}"]
+    if design is None:
+        models = pdk_file("verilog")
+        # Cell models are library files, so only the cells in use are elaborated:
+        # one unused cell's timing model does not compile.
+        run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Ttyp", "-o", str(binary), str(TESTBENCH),
+             str(results / "6_final.v"), "-l", str(models / "primitives.v"), "-l", str(models / "sky130_fd_sc_hd.v")],
+            folder / "compile.log")
+        arguments.append(f"+sdf={results / '6_final_tt.sdf'}")
+    else:
+        run(["iverilog", "-g2012", "-o", str(binary), str(TESTBENCH), *map(str, design)], folder / "compile.log")
 
-    arguments = [f"+frames={frames}", f"+sdf={results / '6_final_tt.sdf'}", f"+seed={seed}"]
     if decisions is not None:
         if len(decisions) != frames:
             raise ValueError(f"{len(decisions)} frames of decisions for a run of {frames}")

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from sundial.logic_power import FLOW, logic_power_uw, parse_power, route_violations, routed, slack_figures, \
-    worst_slack
+from sundial.logic_power import FLOW, logic_power_uw, parse_power, route_violations, routed, simulate_gates, \
+    slack_figures, worst_slack
 
 REPORT = (Path(__file__).parent / "cases/sta_power_report.txt").read_text()
 
@@ -118,3 +118,21 @@ def test_bad_decisions_fail(tmp_path):
     routed(FLOW)
     with pytest.raises(ValueError):
         logic_power_uw([[1, 0, 1]] * 9, tmp_path)
+
+
+# drive pulse count
+PULSE_FRAMES = [[1, 0, 1, 1, 0, 0, 1, 0, 1, 1], [0, 1, 1, 0, 1, 0, 0, 1, 1, 0], [1, 1, 1, 1, 1, 1, 1, 1, 1, 0],
+                [0, 0, 0, 0, 0, 0, 0, 0, 0, 1]]
+
+
+def test_skewed_decode_pulses_once_for_each_changed_bit(tmp_path):
+    # bits 9 to 1 that differ from the last frame's: 5 + 6 + 4 + 9
+    skewed = Path(__file__).parent / "cases/sar_logic_skewed.sv"
+    figures = simulate_gates(None, tmp_path, 4, decisions=PULSE_FRAMES, design=[skewed])
+    assert figures == {"drive_pulses": 24, "gate_failures": 0}
+
+
+def test_register_drives_do_not_pulse(tmp_path):
+    design = Path(__file__).parents[1] / "rtl/sar_logic.sv"
+    figures = simulate_gates(None, tmp_path, 4, decisions=PULSE_FRAMES, design=[design])
+    assert figures == {"drive_pulses": 0, "gate_failures": 0}
