@@ -47,9 +47,9 @@ layout-png: layout
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/png.py \
 		-rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png -rd lyp=$(LYP)
 
-# doc/datasheet_*.png, from the last `make check`
+# doc/datasheet_*.png and the datasheet's table of figures, from the last `make check` (RUN names it)
 plots:
-	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/adc --out doc
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/adc --out doc --name "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 * Array settling: top-plate error at the comparator's clock edge after the MSB bank falls
 
 .param vdd=1.8 vref=1.5
-.param tc=31.25n t0=100n tq=2n tr=0.2n
+.param tc=31.25n t0=100n tq=2.5n tr=0.2n
 .param edge='t0+7*tc'
 .include spice/cdac.spice
 
@@ -32,7 +32,7 @@ xcomparator vdd 0 0 topp topn outp outn comparator
 xlatch vdd 0 outp outn q qb sr_latch
 
 * MSB decision
-* The register edge of cycle 7 switches bank 8 of the P side. D8 follows 2 ns later with a
+* The register edge of cycle 7 switches bank 8 of the P side. D8 follows 2.5 ns later with a
 * 0.2 ns edge, for the register's clock-to-output and the logic's output stage.
 vmsb msb 0 pwl(0 0 {edge+tq} 0 {edge+tq+tr} {vdd})
 

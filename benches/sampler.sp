@@ -1,7 +1,7 @@
 * Sampler: hold droop, device stress and on-resistance of bootstrap_switch
 
 .param vdd=1.8 vref=1.5
-.param tc=31.25n t0=100n tq=2n tr=0.2n
+.param tc=31.25n t0=100n tq=2.5n tr=0.2n
 .csparam supply={vdd}
 .include spice/cdac.spice
 
@@ -35,7 +35,7 @@ xcomparator vdd 0 0 topp topn outp outn comparator
 xlatch vdd 0 outp outn q qb sr_latch
 
 * conversion steps
-* The higher side switches bank k at cycle 15-k, N in frame 0 and P in frame 1, 2 ns after the
+* The higher side switches bank k at cycle 15-k, N in frame 0 and P in frame 1, 2.5 ns after the
 * register edge, and every bank returns to VREF at the next cycle 0.
 vdp8 dp8 0 pwl(0 0 {t0+23*tc+tq} 0 {t0+23*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)
 vdp7 dp7 0 pwl(0 0 {t0+24*tc+tq} 0 {t0+24*tc+tq+tr} {vdd} {t0+32*tc+tq-tr} {vdd} {t0+32*tc+tq} 0)

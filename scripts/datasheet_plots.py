@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -152,10 +153,97 @@ def power_plot(run, out):
     figure.savefig(out / "datasheet_power.png", dpi=DPI)
 
 
+# the datasheet's table of figures
+
+TABLE_BEGIN = "<!-- figures: begin -->"
+TABLE_END = "<!-- figures: end -->"
+
+# Benches whose netlist holds only the drawn cells, and those with no transistors.
+EXTRACTED = {"comparator_delay", "comparator_noise", "comparator_offset"}
+OTHER_SOURCES = {"model": "model", "sar_logic": "RTL", "sar_flow": "routed netlist"}
+
+
+def rows(configurations):
+    """Every [[spec]] row of the configurations and the files that they include."""
+    found = {}
+    for path in configurations:
+        text = tomllib.loads(Path(path).read_text())
+        if "include" in text:
+            found.update(rows([text["include"]]))
+        for spec in text.get("spec", []):
+            found[spec["name"]] = spec
+    return found
+
+
+def source(figure):
+    bench = figure.split(".")[0]
+    if bench in OTHER_SOURCES:
+        return OTHER_SOURCES[bench]
+    if bench in EXTRACTED:
+        return "extracted"
+    return "schematic, comparator extracted"
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    text = " and ".join(parts) or "reported"
+    if spec.get("statistic"):
+        text += f" ({spec['statistic']} of {spec['samples']} samples)"
+    elif spec.get("samples"):
+        text += f" (each of {spec['samples']} samples)"
+    if spec.get("stretch"):
+        text += ", stretch"
+    return text
+
+
+def worst(spec, values):
+    if not values:
+        return "not run"
+    if "min" in spec and "max" in spec or ("min" not in spec and "max" not in spec):
+        low, high = min(values), max(values)
+        return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return f"{(min(values) if 'min' in spec else max(values)):.4g}"
+
+
+def figures_table(values, specs, run_name):
+    by_row = {}
+    for entry in values:
+        corner = entry["where"].split()[0]
+        by_row.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    lines = [f"Made by scripts/datasheet_plots.py from {run_name}. Each corner's figure is the worst over its "
+             "common modes and samples.", "",
+             "| Figure | Unit | Limit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, spec in specs.items():
+        found = by_row.get(name, {})
+        cells = [worst(spec, found.get(corner, [])) if corner in found else "-" for corner in CORNERS]
+        if not found:
+            fail(f"row {name} has no value in the run")
+        lines.append(f"| {spec.get('about', name)} (`{spec['figure']}`) | {spec.get('unit', '')} | {limit_text(spec)} | "
+                     + " | ".join(cells) + f" | {source(spec['figure'])} |")
+    return "\n".join(lines)
+
+
+def write_table(datasheet, table):
+    text = datasheet.read_text()
+    if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1:
+        fail(f"{datasheet} must hold one {TABLE_BEGIN} and one {TABLE_END}")
+    head, rest = text.split(TABLE_BEGIN)
+    _, tail = rest.split(TABLE_END)
+    datasheet.write_text(f"{head}{TABLE_BEGIN}\n{table}\n{TABLE_END}{tail}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=Path("build/signoff/adc"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/adc.toml"))
+    parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--name", required=True, help="the run's name as the datasheet gives it")
     arguments = parser.parse_args()
     if not arguments.run.is_dir():
         fail(f"{arguments.run} is not a run folder")
@@ -166,6 +254,7 @@ def main():
     linearity_plot(records, arguments.run, arguments.out)
     spectrum_plot(records, arguments.run, arguments.out)
     power_plot(arguments.run, arguments.out)
+    write_table(arguments.datasheet, figures_table(values, rows([arguments.config]), arguments.name))
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ NOISE_POST = ROOT / "benches" / "comparator_noise_post.py"
 
 # Frame timing of the array runs
 FRAME_START = 100e-9
-DRIVE_DELAY = 2e-9
+DRIVE_DELAY = 2.5e-9
 DRIVE_EDGE = 0.2e-9
 CLOCK_DELAY = PERIOD / 2
 BANKS = tuple(range(8, -1, -1))

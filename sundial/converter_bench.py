@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from sundial.linearity import LSB, line_fit
+from sundial.logic_power import logic_power_uw
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 31.25e-9
@@ -145,12 +146,12 @@ def logic_lines():
     outputs = "sample compare " + " ".join(f"dp{bit}" for bit in range(8, -1, -1)) + " " \
         + " ".join(f"dn{bit}" for bit in range(8, -1, -1)) + " " + " ".join(f"d{bit}" for bit in range(9, -1, -1)) + " valid"
     digital = " ".join(f"{name}_d" for name in outputs.split())
-    # Bridge delays are set on purpose: 50 ps in, 1 ns clock to output (the
-    # register at its slow corner), 0.2 ns output edges.
+    # Bridge delays are set on purpose: 50 ps in, 2.5 ns clock to output (the
+    # routed register's budget at the slow Liberty corner), 0.2 ns output edges.
     return f"""* SAR register
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p)
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1f t_rise=200p t_fall=200p)
-.model sar_register d_cosim(simulation="{ROOT}/build/cosim/sar_cosim.so" delay=1n)
+.model sar_register d_cosim(simulation="{ROOT}/build/cosim/sar_cosim.so" delay=2.5n)
 ain [clk rst_n q qb] [clk_d rst_n_d q_d qb_d] to_logic
 alogic [clk_d rst_n_d q_d qb_d] [{digital}] sar_register
 aout [{digital}] [{outputs}] from_logic
@@ -226,7 +227,13 @@ def main():
     print(f"line_error_lsb = {error:.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain_error_pct = {gain:.4f}")
+    # the routed register, run at gate level with this run's decisions
+    decisions = [[int(bit) for bit in f"{code:010b}"] for code in codes]
+    logic = logic_power_uw(decisions, folder / "logic")
+
+    print(f"power_uw = {(supply + reference) * 1e6 + logic:.3f}")
     print(f"analog_power_uw = {(supply + reference) * 1e6:.3f}")
+    print(f"logic_power_uw = {logic:.3f}")
     print(f"supply_power_uw = {supply * 1e6:.3f}")
     print(f"reference_power_uw = {reference * 1e6:.3f}")
     print(f"top_plate_peak_v = {peak:.4f}")
