@@ -23,8 +23,10 @@ covers it.
      - serious
      - The SNDR tone is -0.5 dBFS of the nominal range (1.416 V differential peak). Cp is held
        to 2.5% of the array at cap low, the offset to 20 mV at 3 sigma.
-     - ``converter.gain_error_pct`` and ``offset_lsb`` at every corner. The SNDR unit test and
-       ``model_sndr`` come with the model, which is not built yet.
+     - ``converter.gain_error_pct`` and ``offset_lsb`` at every corner. The ideal-quantiser
+       test of the SNDR code in ``tests/test_linearity.py``. ``model_sndr`` at every corner
+       with three seeds, with ``model.clipped_samples`` printed (0 at every corner in the
+       sign-off run).
    * - DR2
      - The MSB bank cannot settle at the ss corners (1.57 pF at cap high, the return current
        through the other banks' pull-ups).
@@ -46,7 +48,8 @@ covers it.
      - The comparator is held in its integration phase and the input-referred density is
        integrated over 1/(2 t_int), with t_int from a transient in the same deck.
      - ``comparator_noise`` at every corner and common mode. Unit test of the integration on an
-       RC network. The transient S-curve check is not built yet.
+       RC network. The transient S-curve check (``make scurve``, recorded in the noise S-curve
+       record).
    * - DR5
      - The bootstrapped switch puts more than VDD across its oxide for about 1 ns at turn-on.
      - serious
@@ -56,14 +59,14 @@ covers it.
      - Sampler leakage droop at ff_125C_1v98 was under-budgeted four to five times.
      - serious
      - Off-leakage at most 2 nA at ff_125C_1v98.
-     - ``sampler.droop_mv`` (project row, at most 0.15 mV at ff_125C_1v98). The model's droop
-       term comes with the model.
+     - ``sampler.droop_mv`` (project row, at most 0.15 mV at ff_125C_1v98). The model runs the
+       same droop fixture at every corner and sample and applies it to each decision.
    * - DR7
      - The power budget had wrong lines (VREF, logic, latch devices).
      - minor
      - The budget was recomputed to 132 uW with 18 uW of margin.
-     - ``converter.analog_power_uw`` at typical. The logic's part needs the routed netlist,
-       which is not built yet.
+     - ``converter.power_uw`` at typical (``power``, at most 150 uW), with its analog and
+       routed-logic parts printed apart.
    * - DR8
      - Comparator headroom at ss_n40C_1v62 and 0.75 V common mode is the tightest point.
      - minor
@@ -79,7 +82,9 @@ covers it.
        the power bench.
      - minor
      - A configuration of kind analog for the drawn comparator. The flow runs in the build.
-     - Not built yet. Both stand on the pending list.
+     - ``signoff/comparator.toml`` (kind analog, DRC, LVS and the extracted delay row). The
+       flow runs in ``make all`` and again as the ``sar_flow`` bench (rows flow_violations,
+       flow_setup_slack, flow_hold_slack).
    * - DR10
      - A keep-out from ideal transitions means nothing once the gain is off.
      - minor
@@ -88,8 +93,11 @@ covers it.
    * - R1
      - An undecided comparison can switch neither bank or both, giving a code 256 LSB wrong.
      - serious
-     - Each decision is captured in one flop from Q alone. The bank bits and the data bit are
-       derived from that flop and a flag that the bit has been decided. QB is not sampled.
+     - Only Q is sampled. Each bank's two drives are flops of their own that take Q at the
+       same edge (DR15), and the data bit is the P drive. The SR latch holds Q at a logic level
+       from the comparator's decision on, at most 8 ns after the falling edge at 1 mV, so both
+       flops see one level. Only a comparison still undecided within a flop's aperture of the
+       rising edge, an input far under a microvolt, could set both or neither.
      - ``sar_logic.failures``: 50 conversions with a comparator that resolves late, either way,
        must give one of the two neighbouring codes.
    * - R2
@@ -132,8 +140,13 @@ covers it.
    * - DR13
      - The sampler's dynamic linearity has no bench.
      - serious
-     - Not built yet. It comes with the model.
-     - ``sampler_linearity`` stands on the pending list.
+     - Measured. Tracking is clean, and the distortion comes from the switch's turn-off moving
+       with the input (design failures, Sampler). THD is -71.4 dBc at ss_n40C_1v62 in scratch
+       runs and -77 to -92 dBc at the other corners.
+     - ``sampler_linearity`` (project row, THD at most -70 dBc at every corner, 64 frames,
+       coherent tone at 0.97 MHz). The model runs the same bench with 32 frames and adds the
+       measured harmonics to its tone. The planted fault ``boot_capacitor_decimal_slip`` is
+       caught by ``model_sndr``.
    * - DR14
      - Leakage doubles the analog power at the fast hot corner.
      - minor
@@ -147,8 +160,12 @@ covers it.
      - The bank drives are decoded from two flops that change on one edge, so a routed netlist
        may show a pulse on the side that does not fall.
      - minor
-     - Not built yet. It needs the routed logic.
-     - Stands on the pending list with the OpenROAD flow.
+     - Each bank drive is now a flop of its own, clocked only at its decision edge and the
+       frame's clear edge, so it makes at most one edge per clock.
+     - ``bank_drive_pulse`` (project row, ``sar_flow.drive_pulses`` at most 0): the routed
+       netlist in Icarus with its typical delays over 24 frames of random decisions. The same
+       counter finds 24 pulses on the old decode with 0.3 ns of skew
+       (``tests/cases/sar_logic_skewed.sv``).
    * - DR16
      - Tracking in reset cannot hold the top plates, and an asynchronous reset that raises
        SAMPLE repeats the 2 V peak of DR3.
@@ -173,8 +190,11 @@ covers it.
    * - DR19
      - The logic's power line was low.
      - minor
-     - The line is 80 uW. Not built yet.
-     - ``power`` stands on the pending list until the routed logic exists.
+     - The line is 80 uW. The bank drives and the output register have latch-based clock
+       gates, so each bank is clocked only at its decision edge and the clear edge.
+     - ``converter.power_uw`` at typical, with ``logic_power_uw`` (the routed netlist run at
+       gate level with the converter's own decisions, OpenSTA at tt_025C_1v80 with the flow's
+       parasitics) printed apart.
    * - DR20
      - The plan put the input pair's n-well in two places.
      - minor
