@@ -3,12 +3,11 @@
 import functools
 import importlib.util
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from sundial.converter_bench import PERIOD, ROOT, include_lines, pwl, simulate
+from sundial.converter_bench import PERIOD, ROOT, include_lines, pwl, run_deck, simulate
 
 # Offset search of the offset bench
 SEARCH_LIMIT = 40e-3
@@ -35,20 +34,6 @@ STEP_ORDER = (8, "known", 7, 6, 5, 4, 3, 2, 1, 0)
 # Droop reads
 HOLD_READ = 27.5e-9
 DROOP_SPAN = 300e-9
-
-
-def run_deck(folder, name, text):
-    """Run a deck that writes no waveform table, and return its log."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|singular matrix|aborted|no such).*$", text)
-    if done.returncode != 0 or trouble:
-        raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
-    return text
 
 
 def fresh_folder(folder, name):

@@ -127,17 +127,23 @@ def settings():
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
 
 
-def simulate(folder, name, text):
-    """Run one deck in ngspice and return the table it wrote to NAME.txt."""
+def run_deck(folder, name, text):
+    """Run one deck in ngspice and return its log."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
+    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|singular matrix|aborted|no such).*$", text)
     if done.returncode != 0 or trouble:
         raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
+    return text
+
+
+def simulate(folder, name, text):
+    """Run one deck in ngspice and return the table it wrote to NAME.txt."""
+    run_deck(folder, name, text)
     return read_table(folder / f"{name}.txt")
 
 

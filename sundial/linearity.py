@@ -8,7 +8,7 @@ FULL_SCALE = 3.0  # differential volts, +/-1.5 V
 LSB = FULL_SCALE / CODES
 
 
-def _codes(codes, count=None):
+def _codes(codes, count=None, bits=BITS):
     codes = np.asarray(codes)
     if codes.ndim != 1 or codes.size == 0:
         raise ValueError("codes must be a non-empty 1-D list")
@@ -16,8 +16,8 @@ def _codes(codes, count=None):
         if codes.dtype.kind != "f" or not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
             raise ValueError("every code must be a whole number")
         codes = codes.astype(int)
-    if np.any(codes < 0) or np.any(codes >= CODES):
-        raise ValueError(f"a code lies outside 0 to {CODES - 1}")
+    if np.any(codes < 0) or np.any(codes >= 2**bits):
+        raise ValueError(f"a code lies outside 0 to {2**bits - 1}")
     if count is not None and codes.size != count:
         raise ValueError(f"{codes.size} codes for {count} inputs")
     return codes
@@ -88,16 +88,8 @@ def density_linearity(codes, bits=BITS):
     The record is a slow uniform ramp that overdrives both ends, so each inner
     code's count is proportional to its width. The end codes are dropped.
     """
-    codes = np.asarray(codes)
-    if codes.ndim != 1 or codes.size == 0:
-        raise ValueError("codes must be a non-empty 1-D list")
-    if codes.dtype.kind not in "iu":
-        if codes.dtype.kind != "f" or not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
-            raise ValueError("every code must be a whole number")
-        codes = codes.astype(int)
+    codes = _codes(codes, bits=bits)
     top = 2**bits - 1
-    if np.any(codes < 0) or np.any(codes > top):
-        raise ValueError(f"a code lies outside 0 to {top}")
 
     hits = np.bincount(codes, minlength=top + 1)
     if hits[0] == 0 or hits[top] == 0:

@@ -27,14 +27,14 @@ DRAWS = 100
 DRAW_SEED = 20261220
 
 # comparator noise is simulated at these common modes and interpolated
-NOISE_LEVELS = np.array([0.0, 0.25, 0.5, 0.75])
+NOISE_LEVELS = np.array([0.0, 0.375, 0.75])
 
 # differential input of the droop run
 DROOP_INPUT = 1.5
 
 # the sampler's distortion, a shortened record of its own bench
-SAMPLER_FRAMES = 32
-SAMPLER_BIN = 15
+SAMPLER_FRAMES = 16
+SAMPLER_BIN = 7
 
 
 @dataclass

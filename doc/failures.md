@@ -91,6 +91,23 @@ is added, so the two agree within the spread of 30 samples. The other corners gi
 below the pair's source level, which none of the three arrangements achieved without coupling or
 delay.
 
+**Attempt 4, latch PMOS at four times the area: the shift halves only at a power the
+specification does not allow.** With the model built, the offset shift became its DNL and INL
+(model DNL 1.49 LSB and INL 1.40 LSB at ss_125C_1v62 sample 1 in the sign-off run of
+2026-12-20, against 0.8 and 1.0). Scratch runs on the schematic comparator at tt_27C_1v80, 30
+seeds each (`signoff sim signoff/adc.toml comparator_offset --schematic --samples 30`), first
+split the shift by device. With every device but the latch PMOS free of mismatch (the kit's
+`mult` scales only the mismatch sigma) the shift sigma at 0.75 V is 1.24 mV, and with only the
+latch PMOS and the pair free of it 0.12 mV, so the latch PMOS carry it all, as the plan says.
+The baseline is 1.22 mV. Latch PMOS of 64/0.7 gave 1.05 mV, because the longer device turns
+on later and the gain at 0 V falls, and latch NMOS of 12/0.6 gave 1.54 mV. Latch PMOS of 128/0.35 gave 0.73 mV (mean and three sigma
+-2.08 to +2.28 mV), with 4.86 ns of delay at ss_n40C_1v62 and 0.75 V. Their gate load on LP and
+LN raised the converter's analog power at tt_27C_1v80 from 56.9 to 80.1 uW on the schematic
+comparator (`signoff sim signoff/adc.toml converter --schematic`), so the total with the routed
+logic (74.2 uW) would be 154 uW against the limit of 150 uW, and more once extracted. The worst
+of three seeds would still be near 0.8 LSB of DNL at ss_125C_1v62. The 32/0.35 latch PMOS are
+kept, and the model's DNL and INL rows stand with the offset shift.
+
 **Noise stretch row still missed at ff_125C_1v98.** With the stacked tail the worst noise is
 0.72 mV at 0 V (`comparator_noise` at ff_125C_1v98, 2026-12-20), against 0.6 mV. The integration
 gain there is 0.99, so the released nodes' kT/C (0.58 mV) reaches the input undivided. It has
