@@ -1,5 +1,4 @@
-* Comparator offset at one decision's common mode and at the last decision's, one mismatch draw
-.param vcm=0.75
+* Comparator offset at the common modes of decisions 1, 2, 3 and 5 and of the last decision, one mismatch draw
 
 * supply
 vsupply supply 0 {vdd}
@@ -11,7 +10,7 @@ rclock clock_source clk 50
 xgate vdd 0 clk vdd comp_clk clock_gate
 
 * common mode plus half the differential input on each side
-vcommon common 0 {vcm}
+vcommon common 0 0.75
 vhalf_p inp_source common dc 0
 vhalf_n common inn_source dc 0
 rinp inp_source inp 200
@@ -28,17 +27,17 @@ xlatch vdd 0 outp outn q qb sr_latch
 set num_threads=1
 save v(outp) v(outn)
 
-* The bisection runs over +-40 mV in 13 steps (0.01 mV), first at vcm and then at the last
-* decision's common mode (0.75 V / 512). Each step is one evaluation from the reset state.
-* Its state lives in the const plot, because each transient's plot is destroyed after its step.
-* A 50 ps step limit over 9 ns gave the same shift within one bisection step (0.01 mV) as 20 ps
-* over 10 ns, at tt_27C_1v80 and at ss_n40C_1v62 and 0.75 V, in a third of the time.
-let offsets = vector(2)
+* The bisection runs over +-40 mV in 13 steps (0.01 mV) at each common mode in turn: decisions
+* 1, 2, 3 and 5, then the last decision's (0.75 V / 512). Each step is one evaluation from the
+* reset state. Its state lives in the const plot, because each transient's plot is destroyed
+* after its step. A 50 ps step limit over 9 ns gave the same shift within one bisection step
+* (0.01 mV) as 20 ps over 10 ns, at tt_27C_1v80 and at ss_n40C_1v62 and 0.75 V, in a third of the time.
+compose modes values 0.75 0.375 0.19 0.05 1.4648e-3
+let offsets = vector(5)
 let point = 0
-while point < 2
-  if point = 1
-    alter vcommon dc = 1.4648e-3
-  end
+while point < 5
+  let mode = modes[point]
+  alter vcommon dc = $&mode
   let low = -40e-3
   let high = 40e-3
   repeat 13
@@ -63,13 +62,20 @@ while point < 2
 end
 
 * an offset at the end of the range means the search did not bracket it
-let offset_mv = offsets[0] * 1e3
-let offset_last_mv = offsets[1] * 1e3
-if (abs(offset_mv) < 39.9) & (abs(offset_last_mv) < 39.9)
-  let shift_mv = offset_mv - offset_last_mv
-  print offset_mv offset_last_mv shift_mv
+let offset_1_mv = offsets[0] * 1e3
+let offset_2_mv = offsets[1] * 1e3
+let offset_3_mv = offsets[2] * 1e3
+let offset_5_mv = offsets[3] * 1e3
+let offset_last_mv = offsets[4] * 1e3
+if vecmax(abs(offsets)) < 39.9e-3
+  let shift_1_mv = offset_1_mv - offset_last_mv
+  let shift_2_mv = offset_2_mv - offset_last_mv
+  let shift_3_mv = offset_3_mv - offset_last_mv
+  let shift_5_mv = offset_5_mv - offset_last_mv
+  print offset_1_mv offset_2_mv offset_3_mv offset_5_mv offset_last_mv
+  print shift_1_mv shift_2_mv shift_3_mv shift_5_mv
 else
-  echo "offset outside the search range: $&offset_mv mV at vcm, $&offset_last_mv mV at the last decision"
+  echo "offset outside the search range at one of the common modes"
 end
 .endc
 .end

@@ -125,9 +125,12 @@ covers it.
        pair is out of saturation whatever its current. The attempts and their figures are in
        the design failures. The tail now has a regular-Vt switch stacked on it, which cuts the
        reset leakage but leaves the gain.
-     - ``comparator_offset_shift`` (project row, 30 seeds at every corner, mean and 3 sigma
-       within ±1.2 mV) is run on the drawn comparator and missed (worst -5.32 to +5.03 mV at
-       ss_125C_1v62 and 0.75 V), and stands on the pending list with its best figures.
+     - ``comparator_offset_shift_1``, ``_2``, ``_3`` and ``_5`` (project rows, 30 seeds at every
+       corner, mean and 3 sigma within ±1.2 mV) run on the drawn comparator. Decisions 1 to 3
+       miss (worst -5.32 to +5.03 mV at ss_125C_1v62 for decision 1) and stand on the pending
+       list with their best figures, and with them the model's DNL and INL. A fourth attempt,
+       latch PMOS at four times the area, cut the shift sigma from 1.22 to 0.73 mV on the
+       schematic at a power over the specification's total.
        ``comparator_noise_stretch`` is printed. ``make scurve`` checks the noise estimate's
        integration bandwidth.
    * - DR12
@@ -180,13 +183,14 @@ covers it.
      - serious
      - The core is drawn mirror-symmetric with its routing, the latch pairs interleaved.
      - ``comparator_cap_imbalance`` (project row, at most 0.25 fF on the drawn comparator).
-       ``comparator_offset_shift`` runs on the extracted netlist and is judged on its mean.
+       The offset-shift rows run on the extracted netlist and are judged on their mean.
    * - DR18
      - The offset shift must be taken from the last decision, not the first.
      - minor
      - The offset bench prints the offset at decision k's common mode less the one at the last
        decision's (0.75 V / 512).
-     - ``comparator_offset.shift_mv`` at 0.75, 0.375, 0.19 and 0.05 V.
+     - ``comparator_offset.shift_1_mv`` to ``shift_5_mv`` at 0.75, 0.375, 0.19 and 0.05 V, all
+       from one run for each seed.
    * - DR19
      - The logic's power line was low.
      - minor

@@ -25,6 +25,6 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # plain instance names, which Icarus needs to take the delays
 export SYNTH_HIER_SEPARATOR = _
-# Outputs leave straight from their flops, to keep within 2 ns of the clock.
+# Outputs leave straight from their flops, to keep within 2.5 ns of the clock.
 export BUFFER_PORTS_ARGS = -inputs
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/cts.tcl

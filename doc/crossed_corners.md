@@ -12,7 +12,8 @@ and the schematic sampler, clamp and array. Each cell is the row's worst figure 
 over the four common modes for the comparator rows. The rows whose locked corners are fewer
 (converter_typical, cdac_settling, sampler_droop, analog_power_hot) were run at every crossed
 corner here, so they are held to their limits at corners that they do not bind. No mismatch
-was simulated.
+was simulated. The run came before the register's outputs moved to 2.5 ns after the clock edge
+and before the model and the routed logic joined the converter bench, and was not repeated.
 
 | Corner | comparator_delay | comparator_noise | comparator_noise_stretch | converter_typical | converter_corners | converter_offset | converter_gain_error | cdac_settling | sampler_droop | sampler_stress | top_plate_excess | startup_stress | analog_power_hot | comparator_cap_imbalance |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
