@@ -25,8 +25,8 @@ covers it.
        to 2.5% of the array at cap low, the offset to 20 mV at 3 sigma.
      - ``converter.gain_error_pct`` and ``offset_lsb`` at every corner. The ideal-quantiser
        test of the SNDR code in ``tests/test_linearity.py``. ``model_sndr`` at every corner
-       with three seeds, with ``model.clipped_samples`` printed (0 at every corner in the
-       sign-off run).
+       with three seeds, with ``model.clipped_samples`` printed (0 at every corner and seed
+       in the sign-off run of 2026-12-20).
    * - DR2
      - The MSB bank cannot settle at the ss corners (1.57 pF at cap high, the return current
        through the other banks' pull-ups).
@@ -144,10 +144,10 @@ covers it.
      - The sampler's dynamic linearity has no bench.
      - serious
      - Measured. Tracking is clean, and the distortion comes from the switch's turn-off moving
-       with the input (design failures, Sampler). THD is -71.4 dBc at ss_n40C_1v62 in scratch
-       runs and -77 to -92 dBc at the other corners.
+       with the input (design failures, Sampler). THD is -71.4 dBc at ss_n40C_1v62 and -77.5
+       to -92.4 dBc at the other corners in the sign-off run of 2026-12-20.
      - ``sampler_linearity`` (project row, THD at most -70 dBc at every corner, 64 frames,
-       coherent tone at 0.97 MHz). The model runs the same bench with 32 frames and adds the
+       coherent tone at 0.97 MHz). The model runs the same bench with 16 frames and adds the
        measured harmonics to its tone. The planted fault ``boot_capacitor_decimal_slip`` is
        caught by ``model_sndr``.
    * - DR14

@@ -64,7 +64,7 @@ def footer(figure, run, what):
 def comparator_plot(values, run, out):
     figure, (delay_axes, noise_axes) = plt.subplots(1, 2, figsize=(8, 3.2))
     for axes, row, limit, label in ((delay_axes, "comparator_delay", 8, "delay at 1 mV (ns)"),
-                                    (noise_axes, "comparator_noise", 0.9, "input-referred noise, .noise estimate (mV rms)")):
+                                    (noise_axes, "comparator_noise", 0.9, "noise, .noise estimate (mV rms)")):
         points = row_against_common_mode(values, row)
         for corner in CORNERS:
             modes = sorted(mode for (name, mode) in points if name == corner)
@@ -130,7 +130,7 @@ def spectrum_plot(records, run, out):
 
 
 def power_plot(run, out):
-    parts = [("supply_power_uw", "VDD, analog"), ("reference_power_uw", "VREF"), ("logic_power_uw", "logic, routed")]
+    parts = [("supply_power_uw", "VDD, analog"), ("reference_power_uw", "VREF"), ("logic_power_uw", "logic, routed, typical Liberty")]
     runs = {folder.name: figures(folder / "command.log") for folder in bench_runs(run, "converter")}
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for position, corner in enumerate(CORNERS):
@@ -209,22 +209,32 @@ def worst(spec, values):
     return f"{(min(values) if 'min' in spec else max(values)):.4g}"
 
 
+def verdict(spec, found):
+    values = [value for corner in found.values() for value in corner]
+    if "min" not in spec and "max" not in spec:
+        return "reported"
+    held = all(spec.get("min", -np.inf) <= value <= spec.get("max", np.inf) for value in values)
+    if spec.get("stretch"):
+        return "met (stretch)" if held else "missed (stretch)"
+    return "met" if held else "missed"
+
+
 def figures_table(values, specs, run_name):
     by_row = {}
     for entry in values:
-        corner = entry["where"].split()[0]
+        corner = entry["where"].split()[0].rstrip(",")
         by_row.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
     lines = [f"Made by scripts/datasheet_plots.py from {run_name}. Each corner's figure is the worst over its "
              "common modes and samples.", "",
-             "| Figure | Unit | Limit | " + " | ".join(CORNERS) + " | Source |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+             "| Figure | Unit | Limit | " + " | ".join(CORNERS) + " | Verdict | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, spec in specs.items():
         found = by_row.get(name, {})
         cells = [worst(spec, found.get(corner, [])) if corner in found else "-" for corner in CORNERS]
         if not found:
             fail(f"row {name} has no value in the run")
         lines.append(f"| {spec.get('about', name)} (`{spec['figure']}`) | {spec.get('unit', '')} | {limit_text(spec)} | "
-                     + " | ".join(cells) + f" | {source(spec['figure'])} |")
+                     + " | ".join(cells) + f" | {verdict(spec, found)} | {source(spec['figure'])} |")
     return "\n".join(lines)
 
 

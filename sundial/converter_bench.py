@@ -260,8 +260,8 @@ def compare_with_model(folder, header, netlist, vdd, vref, levels, codes):
     if os.environ.get("SIGNOFF_SEED"):
         print("model comparison left out: a mismatch sample's block runs draw other devices")
         return
-    parameters = model.measure(folder, header, netlist, vdd, vref, float(os.environ.get("SIGNOFF_TEMP", "27")),
-                               dynamic=False)
+    # kT/C is left out here, so the temperature is not needed
+    parameters = model.measure(folder, header, netlist, vdd, vref, temperature=None, dynamic=False)
     expected = model.dc_codes(parameters, levels)
     for level, code, modelled in zip(levels, codes, expected):
         print(f"level {level * 1e3:+9.3f} mV  transistors {code:4d}  model {modelled:4d}")

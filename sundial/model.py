@@ -107,7 +107,9 @@ def draw_weights(parameters, draws, rng):
     """Bank weights of each draw, shape (draws, 2, BANKS).
 
     Each unit has its own draw, so a bank of n units moves by sigma / sqrt(n), and
-    the whole array moves with the sum, which scales every weight.
+    the whole array moves with the sum, which scales every weight. At a mismatch
+    sample the measured weights already carry that sample's own draw, so the spread
+    is counted about 1.4 times over, which errs on the safe side.
     """
     units = parameters.units.astype(float)
     banks = units + np.sqrt(units) * parameters.unit_sigma * rng.standard_normal((draws, 2, BANKS))
@@ -227,6 +229,8 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
     if not dynamic:
         return parameters
 
+    # The noise runs have no device mismatch, because the noise deck's held pair cannot balance
+    # a sample's offset of several millivolts. Mismatch moved it by 1.6% where it was tried.
     noise = np.asarray(blocks.comparator_noise_mv(folder, header, netlist, vdd, NOISE_LEVELS)) * 1e-3
     distortion = sampler_distortion(folder, header, netlist, vdd, vref, SAMPLER_FRAMES, SAMPLER_BIN)
     sampling = plate["c_total_f"] + plate["c_parasitic_f"]
@@ -256,7 +260,9 @@ def report(parameters):
 
 def main():
     folder, header, netlist, vdd, vref = settings()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise SystemExit("SIGNOFF_TEMP is not set: run this bench through signoff")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     parameters = measure(folder, header, netlist, vdd, vref, temperature)
     print(report(parameters))

@@ -25,56 +25,55 @@ extracted netlists. The other cells are schematics.
 
 ## Results
 
-The figures below come from the sign-off run `make check` of 2026-12-20 on this tree
-(build/signoff/adc/spec/table.md and build/signoff/comparator/spec/table.md), which ended in
-SIGNOFF OPEN for `signoff/adc.toml` and SIGNOFF PASS for `signoff/comparator.toml`, unless a
-row names another run. Worst values are over the four locked corners (tt_27C_1v80,
-ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the comparator, over common modes of 0,
-0.25, 0.5 and 0.75 V. "Extracted" is a bench of the drawn cells alone, simulated from their
+The datasheet (`doc/datasheet.md`) holds every figure at every corner. The main ones below come
+from the sign-off run `make check` of 2026-12-20 on commit cae3646, which ended in SIGNOFF OPEN
+for `signoff/adc.toml` (every failing row on the pending list, all four planted faults caught)
+and SIGNOFF PASS for `signoff/comparator.toml`. Worst values are over the four locked corners
+(tt_27C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the comparator, over common
+modes of 0, 0.25, 0.5 and 0.75 V. "Extracted" is a bench of the drawn cells alone, from their
 extracted netlists. "Mixed" is a bench of schematic cells that also holds the drawn comparator,
-SR latch or clock gate, simulated from their extracted netlists, as sign-off reports it "on the
-schematic".
+SR latch and clock gate from their extracted netlists. "Model" is the Python model fed by block
+runs at the same corner and mismatch sample.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Comparator delay at 1 mV | at most 8 ns | 4.72 ns | ss_n40C_1v62, 0.75 V | extracted |
 | Comparator input-referred noise (an estimate from .noise) | at most 0.9 mV rms | 0.679 mV rms | ff_125C_1v98, 0 V | extracted |
 | Comparator noise, stretch | at most 0.6 mV rms | 0.679 mV rms, missed at 2 of 16 points | ff_125C_1v98, 0 V | extracted |
-| Comparator offset shift from the last decision, mean and 3 sigma of 30 seeds | within ±1.2 mV | -4.84 to +4.56 mV, missed | tt_27C_1v80, 0.75 V | extracted |
-| Comparator offset shift at the other three corners (`signoff sim signoff/adc.toml comparator_offset --samples 30`, 2026-12-20) | within ±1.2 mV | -5.32 to +5.03 mV, missed; -0.78 to +0.77 mV at 0.05 V | ss_125C_1v62, 0.75 V | extracted |
+| Comparator offset shift, decision 1 against the last, mean and 3 sigma of 30 seeds | within ±1.2 mV | -5.32 to +5.03 mV, missed | ss_125C_1v62 | extracted |
+| The same at decisions 2 and 3 | within ±1.2 mV | -3.77 to +3.58 mV and -2.37 to +2.29 mV, missed | ss_125C_1v62, ss_n40C_1v62 | extracted |
+| The same at decision 5 | within ±1.2 mV | -0.78 to +0.77 mV | ss_n40C_1v62 | extracted |
 | Capacitance difference of DIP and DIN, LP and LN | at most 0.25 fF | 0.084 fF | every corner | extracted |
 | Drawn cells, DRC and LVS | zero errors, match | zero errors, match | comparator, sr_latch, clock_gate | layout |
-| Converter, largest distance from the fitted line | at most 1 LSB | 0.43 LSB | tt_27C_1v80 | mixed |
-| Converter, largest distance from the fitted line | at most 2 LSB | 0.43 LSB | tt_27C_1v80 | mixed |
-| Converter with mismatch, three seeds | at most 2 LSB | 0.49 LSB | tt_27C_1v80, sample 1 | mixed |
-| Converter offset, untrimmed | reported | -0.11 to -0.06 LSB | all corners | mixed |
-| Converter gain error, untrimmed | reported | 0.49 to 0.74% | all corners | mixed |
-| Analog power at 2 MS/s (supply and reference) | part of 150 uW | 66.4 uW | tt_27C_1v80 | mixed |
+| Converter, largest distance from the fitted line | at most 1 LSB at typical, 2 LSB | 0.43 LSB | tt_27C_1v80 | mixed |
+| Converter with mismatch, three seeds | at most 2 LSB | 0.49 LSB | tt_27C_1v80 | mixed |
+| Converter offset and gain error, untrimmed | reported | -0.11 to -0.06 LSB, 0.49 to 0.74% | all corners | mixed |
+| Model and transistor codes on the eight levels | within 1 LSB | 1 LSB | every corner | model and mixed |
+| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 140.6 uW (66.3 analog, 74.3 logic) | tt_27C_1v80 | mixed and routed |
 | Analog power at the fast hot corner | at most 75 uW | 95.0 uW, missed | ff_125C_1v98 | mixed |
+| Model DNL, worst of 100 draws, three seeds | at most 0.8 LSB | 1.49 LSB, missed | ss_125C_1v62, seed 1 | model |
+| Model INL, the same | at most 1.0 LSB | 1.40 LSB, missed | ss_125C_1v62, seed 1 | model |
+| Model SNDR, -0.5 dBFS at 0.97 MHz, worst of 100 draws | at least 56 dB (58.5 stretch) | 59.0 dB | ff_125C_1v98 | model |
+| Sampler THD, -0.5 dBFS at 0.97 MHz | at most -70 dBc | -71.4 dBc | ss_n40C_1v62 | mixed |
 | Array settling error at the comparator's clock edge | at most 0.15 mV | 0.0037 mV | ss_125C_1v62 | mixed |
-| Sampler hold droop at 300 ns | at most 0.15 mV | 0.0057 mV | ff_125C_1v98 | mixed |
+| Sampler hold droop at 300 ns | at most 0.15 mV | 0.0058 mV | ff_125C_1v98 | mixed |
 | Sampler, largest voltage across a device over VDD | at most 1.05 | 1.040 | ss_n40C_1v62 | mixed |
-| Start-up and mid-conversion reset, largest voltage across a sampler or comparator-input device over VDD | at most 1.05 | 1.043 | ff_125C_1v98 | mixed |
+| Start-up and mid-conversion reset, largest device voltage over VDD | at most 1.05 | 1.043 | ff_125C_1v98 | mixed |
 | Top plate above the input while the arrays reset and track | at most 10 mV | 5.3 mV | ff_125C_1v98 | mixed |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | RTL |
-
-The analog power is 57.2 uW at ss_n40C_1v62, 62.1 uW at ss_125C_1v62, 66.4 uW at tt_27C_1v80
-and 95.0 uW at ff_125C_1v98. Most of it is the comparator, whose integrating nodes charge on
-towards VDD after each decision (76.6 uW at ff_125C_1v98, from a block-by-block split recorded
-in `doc/failures.md`).
+| Routed logic: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, +0.147 ns, +0.128 ns | slow and fast Liberty | routed |
+| Pulses on the bank drives, routed netlist with its delays | 0 | 0 | 24 random frames | routed |
 
 Each block's short bench was also run at eleven crossed corners (`make crossed`), recorded in
-`doc/crossed_corners.md`. Every binding row holds there. The transient S-curve check of the noise
-estimate (`make scurve`) is recorded in `doc/comparator_scurve.md`.
+`doc/crossed_corners.md`, before the model and the routed logic were added. The transient S-curve
+check of the noise estimate (`make scurve`) is recorded in `doc/comparator_scurve.md`.
 
-Not yet met, or not yet built, and listed in `signoff/pending` with the reasons: the comparator's
-offset shift across common mode and the analog power at ff_125C_1v98, each missed after three
-recorded attempts (`doc/failures.md`), because the comparator integrates with a gain of about 1
-near 0 V common mode and charges its integrating nodes to VDD; the total power with the routed
-logic; the model's DNL, INL and SNDR and its agreement with the transistors; the OpenROAD flow of
-the logic; the sampler's dynamic linearity bench; the bank-drive pulse check on the routed logic;
-the planted faults in the logic and in a circuit that moves a figure of the model; and the
-datasheet.
+Not met, and listed in `signoff/pending` with the reasons: the comparator's offset shift across
+common mode at decisions 1 to 3, and with it the model's DNL and INL, and the analog power at
+ff_125C_1v98. Each was missed after recorded attempts (`doc/failures.md`, four for the offset
+shift and three for the power). The comparator integrates with a gain of about 1 near 0 V
+common mode, so its latch PMOS mismatch moves the offset between the first and last decisions,
+and its integrating nodes charge to VDD after each decision.
 
 ## Layout of the sources
 
@@ -85,20 +84,23 @@ datasheet.
 | `rtl/` | the SAR register (`sar_logic.sv`), its co-simulation top and its testbench |
 | `benches/` | ngspice decks and bench commands, run by `signoff` |
 | `layout/` | the Magic script that draws the comparator, SR latch and clock gate |
-| `sundial/` | Python measurement code: the converter and start-up benches, line fit, noise integration, S-curve fit |
-| `scripts/` | netlisting, the co-simulation build and the crossed-corner table |
+| `sundial/` | Python product code: the converter's model (`model.py`) and its block runs (`blocks.py`), the converter, start-up and sampler-linearity benches, the routed logic's power, and the reduction of codes to line fit, DNL, INL, SNDR, SFDR and THD (`linearity.py`) |
+| `flow/` | the OpenROAD flow's settings, constraints and gate-level testbench for the SAR register |
+| `scripts/` | netlisting, the co-simulation build, the flow, the crossed-corner table and the datasheet's plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | design review, design failures, crossed corners, the noise S-curve check, the layout picture |
+| `doc/` | datasheet, design review, design failures, crossed corners, the noise S-curve check, plots |
 
 ## Running
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
-netgen, KLayout, Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`, and Python 3.11
-with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand
+netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the stock
+OpenROAD flow under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11 with the
+packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand
 in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Build the netlists, the co-simulation library and the layout, then run the converter at typical:
+Build the netlists, the co-simulation library, the layout and the routed logic (`make flow`, a
+few minutes), then run the converter at typical:
 
     make all
     make sim BENCH=converter CORNER=tt_27C_1v80
@@ -108,5 +110,6 @@ Run the tests:
     make test
 
 `make check` runs the whole sign-off on every configuration in `signoff/` (`signoff/adc.toml`
-and `signoff/comparator.toml`), as CI does in `.ci/run`. `make crossed`, `make scurve` and
+and `signoff/comparator.toml`), as CI does in `.ci/run`. `make plots RUN="..."` then writes the
+datasheet's plots and its table of figures from that run. `make crossed`, `make scurve` and
 `make layout-png` are longer runs or generators kept outside CI.

@@ -315,7 +315,9 @@ output flops are dfrtp_4, the output register's gate is dlclkp_4 and outputs are
 That brought the worst path (data) to 2.25 ns, of which 1.13 ns is the flop's own clock to Q
 falling at 1.60 V, and a treeless clock gained only 0.07 ns. The SDC now gives the register
 2.5 ns, which leaves 13.1 ns of the high half for the buffer chains and bank settling (2 and
-9 ns in the plan's budget), and setup slack at ss_100C_1v60 is +0.15 ns with the 5% derate.
+9 ns in the plan's budget), and setup slack at ss_100C_1v60 is +0.15 ns with the 5% derate. The co-simulated
+register, `cdac_settling`, `sampler` and the model's array run now switch the banks 2.5 ns
+after the register edge, in place of 1 to 2 ns.
 
 ## Power-up
 
