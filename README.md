@@ -27,13 +27,13 @@ extracted netlists. The other cells are schematics.
 
 The datasheet (`doc/datasheet.md`) holds every figure at every corner. The main ones below come
 from the sign-off run `make check` of 2026-12-20 on commit cae3646, which ended in SIGNOFF OPEN
-for `signoff/adc.toml` (every failing row on the pending list, all four planted faults caught)
-and SIGNOFF PASS for `signoff/comparator.toml`. Worst values are over the four locked corners
-(tt_27C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the comparator, over common
-modes of 0, 0.25, 0.5 and 0.75 V. "Extracted" is a bench of the drawn cells alone, from their
-extracted netlists. "Mixed" is a bench of schematic cells that also holds the drawn comparator,
-SR latch and clock gate from their extracted netlists. "Model" is the Python model fed by block
-runs at the same corner and mismatch sample.
+for `signoff/adc.toml` (every failing row on the pending list, its three planted faults caught)
+and SIGNOFF PASS for `signoff/comparator.toml` (its layout fault caught). Worst values are over
+the four locked corners (tt_27C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the
+comparator, over common modes of 0, 0.25, 0.5 and 0.75 V. "Extracted" is a bench of the drawn
+cells alone, from their extracted netlists. "Mixed" is a bench of schematic cells that also
+holds the drawn comparator, SR latch and clock gate from their extracted netlists. "Model" is
+the Python model fed by block runs at the same corner and mismatch sample.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|

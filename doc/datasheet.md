@@ -123,18 +123,18 @@ Made by scripts/datasheet_plots.py from the sign-off run make check of 2026-12-2
 
 ## Power
 
-At tt_27C_1v80 and 2 MS/s the converter draws 140.6 uW, against the specification's 150 uW.
-The analog part, from VDD and VREF on transistors with the drawn cells extracted, is 66.3 uW
-(VDD 53.8 uW, VREF 12.5 uW), averaged over the converter bench's eight conversions.
-The logic's part is 74.3 uW, from the routed netlist simulated at gate level with the same
-conversions' decisions and OpenSTA's power at the typical Liberty (tt_025C_1v80) with the flow's
-parasitics. The reference delivers 4.18 pC a conversion at typical.
+At tt_27C_1v80 and 2 MS/s the converter draws 140.6 uW, against the specification's 150 uW. The
+analog part, from VDD and VREF on transistors with the drawn cells extracted, is 66.3 uW (VDD
+53.8 uW, VREF 12.5 uW), averaged over the converter bench's eight conversions. The logic's part
+is 74.3 uW, from the routed netlist simulated at gate level with the same conversions' decisions
+and OpenSTA's power at the typical Liberty (tt_025C_1v80) with the flow's parasitics. The
+reference delivers 4.18 pC a conversion at typical.
 
-The other corners' analog power is 57.2 uW at ss_n40C_1v62, 62.1 uW at ss_125C_1v62 and 95.0 uW at ff_125C_1v98, which with the logic's part
-gives 131.4, 136.3 and 169.1 uW. Their logic part is taken at the typical
-Liberty too, because the kit's slow and fast Liberty are not at the converter's corners, so the
-totals there are estimates. At ff_125C_1v98 the analog part misses the project's own 75 uW row
-(see Open items).
+The other corners' analog power is 57.2 uW at ss_n40C_1v62, 62.1 uW at ss_125C_1v62 and 95.0 uW
+at ff_125C_1v98, which with the logic's part gives 131.4, 136.3 and 169.1 uW. Their logic part
+is taken at the typical Liberty too, because the kit's slow and fast Liberty are not at the
+converter's corners, so the totals there are estimates. At ff_125C_1v98 the analog part misses
+the project's own 75 uW row (see Open items).
 
 ![Power by part](datasheet_power.png)
 
@@ -159,11 +159,11 @@ RUN=...`) from the sign-off run named above the table.
 
 The comparator, its SR latch and the clock gate are drawn in one Magic script
 (`layout/comparator.tcl`) with a common-centroid input pair and a mirror-symmetric core. They
-pass the kit's DRC and LVS in `signoff/comparator.toml`, and every comparator figure above
-comes from their extracted netlist. The comparator is 2426 um2, the SR latch
-120 um2 and the clock gate 62 um2. The sampler, the clamp, the arrays and
-their drivers are schematics with estimated wire loads, and the register is routed on
-sky130_fd_sc_hd in a 66 um by 66 um die with no routing or antenna violation.
+pass the kit's DRC and LVS in `signoff/comparator.toml`, and every comparator figure above comes
+from their extracted netlist. The comparator is 2426 um2, the SR latch 120 um2 and the clock
+gate 62 um2. The sampler, the clamp, the arrays and their drivers are schematics with estimated
+wire loads, and the register is routed on sky130_fd_sc_hd in a 66 um by 66 um die with no
+routing or antenna violation.
 
 ![Comparator layout](comparator_layout.png)
 
