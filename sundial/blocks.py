@@ -14,6 +14,7 @@ SEARCH_LIMIT = 40e-3
 SEARCH_STEPS = 13
 SEARCH_EDGE = 39.9e-3
 
+OFFSET_DECK = ROOT / "benches" / "comparator_offset.sp"
 NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
 NOISE_POST = ROOT / "benches" / "comparator_noise_post.py"
 
@@ -56,7 +57,16 @@ def level_at(table, name, time):
 
 # Comparator offset
 
-def offset_deck(header, netlist, vdd, common_modes):
+def offset_circuit():
+    """The offset bench's circuit, without its title line and its search."""
+    body = OFFSET_DECK.read_text().split("\n", 1)[1]
+    circuit, found, _ = body.partition("\n.control\n")
+    if not found or "vcommon common 0" not in circuit or "xdut " not in circuit:
+        raise SystemExit(f"{OFFSET_DECK}: no circuit ahead of its .control block")
+    return circuit.strip("\n")
+
+
+def offset_deck(header, netlist, common_modes):
     searches = []
     for index, mode in enumerate(common_modes):
         searches.append(f"""
@@ -84,32 +94,10 @@ repeat {SEARCH_STEPS}
 end
 """)
 
-    # The devices come in the offset bench's order, so that a seed draws the same mismatch.
+    # The circuit is the offset bench's own, so that a seed draws the same mismatch.
     return f"""* comparator offset against common mode, one mismatch draw
 {include_lines(header, netlist)}
-
-* supply
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-
-* one evaluation edge through the clock gate, 2 ns after the start
-vclock clock_source 0 pulse({vdd} 0 2n 0.5n 0.5n 100n 200n)
-rclock clock_source clk 50
-xgate vdd 0 clk vdd comp_clk clock_gate
-
-* common mode plus half the differential input on each side
-vcommon common 0 {common_modes[0]:.6e}
-vhalf_p inp_source common dc 0
-vhalf_n common inn_source dc 0
-rinp inp_source inp 200
-rinn inn_source inn 200
-
-* each input on the top plate of one array (about 5 pF)
-xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-
-xdut vdd 0 comp_clk inp inn outp outn comparator
-xlatch vdd 0 outp outn q qb sr_latch
+{offset_circuit()}
 
 .control
 set num_threads=1
@@ -173,7 +161,7 @@ def comparator_offsets_mv(folder, header, netlist, vdd, common_modes):
     if not common_modes:
         raise SystemExit("no common mode to search")
     work = fresh_folder(folder, "offset")
-    run_deck(work, "offset", offset_deck(header, netlist, vdd, common_modes))
+    run_deck(work, "offset", offset_deck(header, netlist, common_modes))
     searches = read_steps(work / "offset_steps.txt", len(common_modes))
     return np.array([bisection_offset(steps, vdd) * 1e3 for steps in searches])
 

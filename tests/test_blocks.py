@@ -55,7 +55,7 @@ def test_offsets_through_the_function(tmp_path, monkeypatch):
 
 def test_deck_keeps_the_offset_bench_search():
     bench = (blocks.ROOT / "benches" / "comparator_offset.sp").read_text()
-    deck = blocks.offset_deck("header.spice", "cells.spice", VDD, [0.75])
+    deck = blocks.offset_deck("header.spice", "cells.spice", [0.75])
     assert f"repeat {blocks.SEARCH_STEPS}" in bench
     assert re.search(r"let high = 40e-3", bench) and blocks.SEARCH_LIMIT == 40e-3
     tran = re.search(r"(?m)^\s*(tran .*)$", bench)[1]
