@@ -51,9 +51,11 @@ chip integrator does not reach.
 | Source resistance per input | | | 200 | ohm |
 
 One LSB is 2.93 mV. With top-plate sampling the range is ±1.5 V × C/(C + Cp), so it is about
-0.7% under the nominal range (the array is 5.18 pF and its top-plate parasitic 38 fF at
-tt_27C_1v80, from the model's block run). The SNDR test tone is therefore -0.5 dBFS of the
-nominal range (1.416 V differential peak).
+0.7% under the nominal range. In the sign-off run named below, the model's top-plate run at
+tt_27C_1v80 gives bank weights that sum to 0.9908, against 511/512 with no parasitic, and a
+scratch run of the same block on 2026-12-20 put the array at 5.18 pF and its top-plate parasitic
+at 38 fF. The SNDR test tone is therefore -0.5 dBFS of the nominal range (1.416 V differential
+peak).
 
 ## Frame timing
 
@@ -123,12 +125,13 @@ Made by scripts/datasheet_plots.py from the sign-off run make check of 2026-12-2
 
 ## Power
 
-At tt_27C_1v80 and 2 MS/s the converter draws 140.6 uW, against the specification's 150 uW. The
-analog part, from VDD and VREF on transistors with the drawn cells extracted, is 66.3 uW (VDD
-53.8 uW, VREF 12.5 uW), averaged over the converter bench's eight conversions. The logic's part
-is 74.3 uW, from the routed netlist simulated at gate level with the same conversions' decisions
-and OpenSTA's power at the typical Liberty (tt_025C_1v80) with the flow's parasitics. The
-reference delivers 4.18 pC a conversion at typical.
+In the sign-off run named above the table of figures, at tt_27C_1v80 and 2 MS/s the converter
+draws 140.6 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
+transistors with the drawn cells extracted, is 66.3 uW (VDD 53.8 uW, VREF 12.5 uW), averaged
+over the converter bench's eight conversions. The logic's part is 74.3 uW, from the routed
+netlist simulated at gate level with the same conversions' decisions and OpenSTA's power at the
+typical Liberty (tt_025C_1v80) with the flow's parasitics. The reference delivers 4.18 pC a
+conversion at typical.
 
 The other corners' analog power is 57.2 uW at ss_n40C_1v62, 62.1 uW at ss_125C_1v62 and 95.0 uW
 at ff_125C_1v98, which with the logic's part gives 131.4, 136.3 and 169.1 uW. Their logic part
@@ -160,10 +163,11 @@ RUN=...`) from the sign-off run named above the table.
 The comparator, its SR latch and the clock gate are drawn in one Magic script
 (`layout/comparator.tcl`) with a common-centroid input pair and a mirror-symmetric core. They
 pass the kit's DRC and LVS in `signoff/comparator.toml`, and every comparator figure above comes
-from their extracted netlist. The comparator is 2426 um2, the SR latch 120 um2 and the clock
-gate 62 um2. The sampler, the clamp, the arrays and their drivers are schematics with estimated
-wire loads, and the register is routed on sky130_fd_sc_hd in a 66 um by 66 um die with no
-routing or antenna violation.
+from their extracted netlist. In the sign-off run of `signoff/comparator.toml` that came with
+the table's run, the comparator is 2426 um2, the SR latch 120 um2 and the clock gate 62 um2. The
+sampler, the clamp, the arrays and their drivers are schematics with estimated wire loads, and
+the register is routed on sky130_fd_sc_hd in a 66 um by 66 um die with no routing or antenna
+violation.
 
 ![Comparator layout](comparator_layout.png)
 

@@ -424,3 +424,16 @@ tt_27C_1v80).
 **A missing 10 fF dummy unit passed a capacitance test.** pytest.approx has an absolute
 tolerance of 1e-12 by default, far above femtofarads. The tests compare in fF.
 
+**Two planted sampler faults were not caught and were not kept.** The main switch's body on VSS
+gave -98.9 dBc of THD at tt_27C_1v80, better than the design, and the boot capacitor at 5.65 um
+on a side gave -74.6 dBc, too little to move the model's SNDR (scratch runs of
+`sampler_linearity`, 2026-12-20). The fault kept draws it at 1.565 um, which gives -60.7 dBc at
+tt_27C_1v80 and -15.6 dBc at ss_n40C_1v62, and the model's SNDR then falls to 16 dB there.
+
+**The first sign-off run with the model took 34 minutes on 8 cores.** The offset bench ran its
+search at the last decision's common mode once for each of the four others, 480 runs of 8 s,
+and the model fault's twelve model runs went two at a time. The offset bench now searches all
+five common modes in one run per seed (120 runs, the same values seed for seed), the model's
+sampler record is 16 frames and its noise is taken at three common modes, and the long benches'
+rows come first. The clean-clone CI then took 22 to 23 minutes.
+
