@@ -1,17 +1,6 @@
-# Clock gates and output flops, ahead of the clock tree
+# Clock network of the SAR register, built ahead of the tree builder
 
-# Every output leaves from a flop, sized up so that it settles within its budget at
-# the slow corner. The flow's own repair leaves flops at their mapped size.
 set block [ord::get_db_block]
-foreach port [$block getBTerms] {
-  if { [$port getIoType] != "OUTPUT" } { continue }
-  foreach pin [[$port getNet] getITerms] {
-    set inst [$pin getInst]
-    if { [$pin isOutputSignal] && [[$inst getMaster] getName] == "sky130_fd_sc_hd__dfrtp_1" } {
-      replace_cell [$inst getName] sky130_fd_sc_hd__dfrtp_4
-    }
-  }
-}
 
 # Each gate drives its two to ten flops itself. A tree behind a gate would add
 # about 0.5 ns to the output budget at the slow corner, and clock power every cycle.
@@ -26,4 +15,17 @@ foreach inst [$block getInsts] {
   }
 }
 if { [llength $gated] != 10 } { error "expected 10 gated clocks, found [llength $gated]" }
-set_cts_config -skip_nets $gated
+
+# One clkbuf_4 drives the 19 sinks of clk (the ten gates and nine flops, about 70 fF),
+# where the tree builder put two trees of seven clkbuf_8 and a third of the register's
+# power. We keep one buffer rather than none so that this net's charge stays in the
+# register's own power figure. A clkbuf_2 would give a 0.6 ns edge at the slow corner.
+insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_4 -net clk -buffer_name clock_buffer -net_name clock
+set_cts_config -skip_nets [concat clk $gated]
+
+# The clock network is final from here on, so repair must see its delays. With an
+# ideal clock it inserted 38 hold buffers, then upsized 40 cells to win back setup.
+set_propagated_clock [all_clocks]
+
+# Output flops keep their mapped size (dfrtp_1). Into a port's load, it reaches Q
+# about 0.2 ns before a dfrtp_4 at the slow corner.

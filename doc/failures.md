@@ -319,6 +319,35 @@ falling at 1.60 V, and a treeless clock gained only 0.07 ns. The SDC now gives t
 register, `cdac_settling`, `sampler` and the model's array run now switch the banks 2.5 ns
 after the register edge, in place of 1 to 2 ns.
 
+**The clock tree took 32 of the register's 74 uW.** The tree builder made two trees of seven
+clkbuf_8, with two dummy loads, for the 19 sinks on clk (the ten clock gates and the nine flops
+clocked every cycle), and the output flops had been sized up to dfrtp_4. The root clock now
+skips the tree builder as the gated clocks do, and one clkbuf_4 drives its 19 sinks, about 70 fF.
+We kept one buffer rather than none, because with none the charge of that net moves to the
+driver outside the block and drops out of the register's power figure. The output flops keep
+their mapped dfrtp_1, which reaches Q about 0.2 ns before a dfrtp_4 into a port's load at
+ss_100C_1v60. Because the clock network is final before repair, the flow times it with
+propagated clocks from then on. Under an ideal clock the repair inserted 38 hold buffers and
+then upsized 40 cells to win back setup.
+
+| Figure | Tree | One clkbuf_4 |
+|---|---|---|
+| Clock buffers | 7 clkbuf_8 | 1 clkbuf_4 |
+| Output flops | 31 dfrtp_4 | 31 dfrtp_1 |
+| Logic power at typical | 74.8 uW | 49.5 uW |
+| Clock buffers' share | 32.3 uW | 9.2 uW |
+| Setup slack, ss_100C_1v60 | +0.147 ns | +0.507 ns |
+| Hold slack, ff_n40C_1v95 | +0.128 ns | +0.120 ns |
+| Latest output after the clock edge, ss_100C_1v60 | 2.25 ns | 1.89 ns |
+| Route violations, drive pulses | 0, 0 | 0, 0 |
+
+Power is from `make flow` and then `python3 -m sundial.logic_power`, with the buffers' share
+from sta's power by instance on the same activity. Slack, violations and pulses are from
+`python3 benches/sar_flow.py` with SIGNOFF_DIR set to a scratch folder. All ran on 2026-12-20,
+before and after the change. In scratch flows of the same day a single clkbuf_8 gave 50.9 uW
+and +0.649 ns, and a clkbuf_2 gave 48.9 uW and +0.295 ns with a 0.59 ns clock edge at
+ss_100C_1v60.
+
 ## Power-up
 
 **Top plates lifted to 3.0 V when VREF ramped with the inputs present.** In reset SAMPLE is low
