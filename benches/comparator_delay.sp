@@ -25,6 +25,11 @@ vsense vdd vdd_comparator 0
 xdut vdd_comparator 0 comp_clk inp inn outp outn comparator
 xlatch vdd 0 outp outn q qb sr_latch
 
+* wiring between the cells, the analog core's estimates
+cwire_clk comp_clk 0 5f
+cwire_outp outp 0 2f
+cwire_outn outn 0 2f
+
 .control
 set num_threads=1
 tran 5p 60n 0 20p
@@ -56,11 +61,112 @@ let supply_ua = -supply_current * 1e6
 meas tran reset_current avg i(vsense) from=32n to=40n
 let reset_current_ua = reset_current * 1e6
 
+* largest voltage across two terminals of any comparator device, over the corner's VDD
+let worst = 0
+let pair = vecmax(abs(v(xdut.bn)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(comp_clk)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.din)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dip)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.ln)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.lp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(outn)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(outp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bn) - v(xdut.ln)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bn) - v(outn)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bn) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bp) - v(xdut.lp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bp) - v(outp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bp) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(comp_clk)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(xdut.din)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(xdut.dip)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(xdut.ln)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(xdut.lp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(xdut.tail)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(xdut.tailtop)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.clkb) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(comp_clk) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.din) - v(inn)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.din) - v(xdut.ln)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.din) - v(xdut.lp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.din) - v(xdut.tail)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.din) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dip) - v(inp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dip) - v(xdut.ln)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dip) - v(xdut.lp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dip) - v(xdut.tail)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dip) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(inn) - v(xdut.tail)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(inn) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(inp) - v(xdut.tail)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(inp) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.ln) - v(xdut.lp)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.ln) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.lp) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(outn) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(outp) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.tail) - v(xdut.tailtop)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.tail) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.tailtop) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let stress_ratio = worst / v(supply)[0]
+
 let delay_ns = delay_1
 print delay_ns
 let delay_ns = delay_2
 print delay_ns
 print supply_ua
 print reset_current_ua
+print stress_ratio
 .endc
 .end

@@ -9,7 +9,7 @@ set wlatn 3.0;   set llatn 0.3;   # two units a side, 6 um
 set wrst 0.5;  set lrst 0.15
 set wclkn 1.0;   set wclkp 2.0
 set wbuf1n 0.5; set wbuf1p 1.0
-set wbuf2n 1.0;   set wbuf2p 2.0
+set wbuf2n 1.0;   set wbuf2p 1.0
 set wcap 8.4
 set wsrn 0.5;  set wsrp 2.0
 set wqn 0.5;   set wqp 1.0
@@ -180,7 +180,7 @@ set gpn [expr {$wlatn/2 + 0.275}]
 set rown [expr {$gpn + 0.425}]
 set blockn [expr {$rown + $gpn + $gstub}]
 set yn [expr {$yv1 - 0.85 - $blockn}]
-set ycb [expr {$yn - $blockn - 1.85}]
+set ycb [expr {$yn - $blockn - 3.85}];  # room for the latch equalizer above the CLKB line
 set yv2 [expr {$ycb - 1.4}]
 set yin [expr {$yv2 - 1.0}]
 set yip [expr {$yin - 1.35}]
@@ -333,6 +333,19 @@ foreach x [list -$xgr $xgr] {
     via 2 $x $ycb
 }
 hwire m2 $ycb -$xgr $xgr
+
+# Latch equalizer, upright on the axis, LP on the left strip and LN on the right one
+# Its gate drops to the CLKB line on the axis, so LP and LN see CLKB alike.
+set yeq [expr {$yshield - 1.25}]
+set geq [expr {$wrst/2 + 0.275}]
+mos $urst 0 $yeq $geq
+foreach s {-1 1} {
+    via 1 [expr {$s*$sd}] $yeq v
+    hwire m2 $yeq [expr {$s*$sd}] [expr {$s*$xlp}] 0.26
+    via 2 [expr {$s*$xlp}] $yeq
+}
+vwire m1 0 $ycb [expr {$yeq - $geq}] 0.23
+via 1 0 $ycb v
 
 # Core verticals, drawn alike on both sides
 set ypr1 [expr {$yp+$rowp}];  set ypr2 [expr {$yp-$rowp}]

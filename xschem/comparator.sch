@@ -22,7 +22,7 @@ C {lab_pin.sym} -480 -130 0 0 {name=l5 lab=CLKB}
 C {lab_pin.sym} -520 -100 0 0 {name=l6 lab=CLK}
 C {lab_pin.sym} -480 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -480 -100 0 0 {name=l8 lab=VSS}
-T {drives the tail and four reset gates} -440 -120 0 0 0.2 0.2 {}
+T {drives the tail, the four reset switches and the equalizer} -440 -120 0 0 0.2 0.2 {}
 T {tail and input pair} -40 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -540 0 0 {name=Mtailsw L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -570 0 0 {name=l109 lab=VDD}
@@ -101,6 +101,13 @@ C {lab_pin.sym} 280 130 0 0 {name=l53 lab=DIN}
 C {lab_pin.sym} 240 160 0 0 {name=l54 lab=CLKB}
 C {lab_pin.sym} 280 190 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 280 160 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Meq L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l130 lab=LP}
+C {lab_pin.sym} -20 300 0 0 {name=l131 lab=CLKB}
+C {lab_pin.sym} 20 330 0 0 {name=l132 lab=LN}
+C {lab_pin.sym} 20 300 0 0 {name=l133 lab=VSS}
+T {LP to LN in reset. Without it the losing latch node was pulled 0.16 V below ground as
+the winner reset, which put the latch and buffer PMOS over VDD plus 5% from gate to well} 60 290 0 0 0.2 0.2 {}
 T {output buffers} 1440 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -540 0 0 {name=Mbuf1pp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -570 0 0 {name=l57 lab=VDD}
@@ -112,7 +119,7 @@ C {lab_pin.sym} 1520 -450 0 0 {name=l61 lab=BP}
 C {lab_pin.sym} 1480 -420 0 0 {name=l62 lab=LP}
 C {lab_pin.sym} 1520 -390 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1520 -420 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Mbuf2pp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Mbuf2pp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1480 -300 0 0 {name=l66 lab=BP}
 C {lab_pin.sym} 1520 -270 0 0 {name=l67 lab=OUTP}
@@ -132,7 +139,7 @@ C {lab_pin.sym} 1820 -450 0 0 {name=l77 lab=BN}
 C {lab_pin.sym} 1780 -420 0 0 {name=l78 lab=LN}
 C {lab_pin.sym} 1820 -390 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1820 -420 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=Mbuf2np L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=Mbuf2np L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1780 -300 0 0 {name=l82 lab=BN}
 C {lab_pin.sym} 1820 -270 0 0 {name=l83 lab=OUTN}
@@ -142,4 +149,5 @@ C {lab_pin.sym} 1820 -210 0 0 {name=l85 lab=OUTN}
 C {lab_pin.sym} 1780 -180 0 0 {name=l86 lab=BN}
 C {lab_pin.sym} 1820 -150 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1820 -180 0 0 {name=l88 lab=VSS}
-T {buffers keep the SR latch state off the latch nodes} 1500 -100 0 0 0.2 0.2 {}
+T {buffers keep the SR latch state off the latch nodes. The output PMOS is 1 um because at 2 um
+the output rose 0.1 V over VDD at ss_n40C_1v62 as the latch reset} 1500 -100 0 0 0.2 0.2 {}
