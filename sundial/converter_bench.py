@@ -57,7 +57,7 @@ def deck(header, netlist, folder, vdd, vref, first_frame):
     stop = first_frame + FRAME * (len(levels) + 1) + 20e-9
 
     saved = "v(xadc.top_p) v(xadc.top_n) v(valid) " + " ".join(f"v(d{bit})" for bit in range(9, -1, -1)) \
-        + " i(vsupply) i(vreference)"
+        + " i(vsupply) i(vreference) i(vcomparator)"
     return f"""* converter bench
 {include_lines(header, netlist)}
 
@@ -66,6 +66,9 @@ vsupply vdd_src 0 pwl(0 0 {RAMP:.3e} {vdd})
 rsupply vdd_src vdd 1
 vreference vref_src 0 pwl(0 0 {RAMP:.3e} {vref})
 rreference vref_src vref 10
+
+* comparator supply, sensed after the shared 1 ohm
+vcomparator vdd vdd_comp 0
 
 * inputs, 200 ohm per side
 vin_p inp_src 0 pwl({pwl(times, plus)})
@@ -77,7 +80,7 @@ rin_n inn_src inn 200
 vreset rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {vdd})
 rreset rst_src rst_n 50
 
-{core_lines(vdd)}
+{core_lines(vdd, "vdd_comp")}
 
 .save {saved}
 .tran 0.1n {stop:.4e}
@@ -91,15 +94,22 @@ def include_lines(header, netlist):
                                                        ROOT / "spice/sar_adc.spice"))
 
 
-def core_lines(vdd):
+def core_nodes(comparator_supply):
+    """Bench nodes on the ports of sar_adc, in order."""
+    return ["vdd", comparator_supply, "0", "vref", "inp", "inn", "clk", "rst_n", "sample", "compare"] \
+        + [f"dp{bit}" for bit in range(8, -1, -1)] + [f"dn{bit}" for bit in range(8, -1, -1)] + ["q", "qb"]
+
+
+def core_lines(vdd, comparator_supply):
     """The bench clock, the analog core and the SAR register, on rst_n, inp and inn."""
+    nodes = core_nodes(comparator_supply)
     return f"""* bench clock, 50 ohm
 vclock clk_src 0 pulse(0 {vdd} {PERIOD / 2:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
 rclock clk_src clk 50
 
-xadc vdd 0 vref inp inn clk rst_n sample compare
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q qb sar_adc
+xadc {" ".join(nodes[:10])}
++ {" ".join(nodes[10:19])}
++ {" ".join(nodes[19:])} sar_adc
 
 {logic_lines()}"""
 
@@ -202,6 +212,18 @@ def average(table, name, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def supply_powers(table, span, vdd, vref):
+    """Power from VDD, from VREF and from VDD_COMP alone, averaged over the span.
+
+    VDD_COMP is fed from the bench supply through its own 0 V source, so its share is
+    already inside the VDD figure.
+    """
+    supply = -average(table, "i(vsupply)", *span) * vdd
+    reference = -average(table, "i(vreference)", *span) * vref
+    comparator = average(table, "i(vcomparator)", *span) * vdd
+    return supply, reference, comparator
+
+
 def main():
     folder, header, netlist, vdd, vref = settings()
     table = simulate(folder, "converter", deck(header, netlist, folder, vdd, vref, FIRST_FRAME))
@@ -214,8 +236,7 @@ def main():
     error, offset, gain = line_fit(levels[:FITTED], codes[:FITTED])
 
     span = (starts[1], starts[-1])
-    supply = -average(table, "i(vsupply)", *span) * vdd
-    reference = -average(table, "i(vreference)", *span) * vref
+    supply, reference, comparator = supply_powers(table, span, vdd, vref)
     conversions = len(LEVELS_LSB) - 1
     charge = -average(table, "i(vreference)", *span) * (span[1] - span[0]) / conversions
     # Top plates while the arrays return to VREF and the inputs are tracked
@@ -239,6 +260,7 @@ def main():
 
     print(f"power_uw = {(supply + reference) * 1e6 + logic:.3f}")
     print(f"analog_power_uw = {(supply + reference) * 1e6:.3f}")
+    print(f"comparator_power_uw = {comparator * 1e6:.3f}")
     print(f"logic_power_uw = {logic:.3f}")
     print(f"supply_power_uw = {supply * 1e6:.3f}")
     print(f"reference_power_uw = {reference * 1e6:.3f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sundial import converter_bench as converter
-from sundial.converter_bench import FRAME, PERIOD, ROOT, codes_at, core_lines, include_lines, pwl
+from sundial.converter_bench import FRAME, PERIOD, ROOT, codes_at, core_lines, core_nodes, include_lines, pwl
 from sundial.linearity import LSB
 
 # Bench timing
@@ -29,6 +29,9 @@ CODE_TOLERANCE = 2
 
 STRESS_CELLS = ("bootstrap_switch", "top_clamp")
 INPUT_CELL = "comparator"
+
+# VDD_COMP is tied to VDD and ramps with it
+COMPARATOR_SUPPLY = "vdd"
 
 
 def first_frame_after(release):
@@ -84,8 +87,7 @@ def stress_pairs(netlist_text, core_text):
     ngspice names them under the core instance xadc."""
     cells = subcircuits(netlist_text)
     core_ports, core_elements = subcircuits(core_text)["sar_adc"]
-    outside = ["vdd", "0", "vref", "inp", "inn", "clk", "rst_n", "sample", "compare"] \
-        + [f"dp{bit}" for bit in range(8, -1, -1)] + [f"dn{bit}" for bit in range(8, -1, -1)] + ["q", "qb"]
+    outside = core_nodes(COMPARATOR_SUPPLY)
     if len(core_ports) != len(outside):
         raise SystemExit(f"sar_adc has {len(core_ports)} ports, the bench connects {len(outside)}")
     core_map = dict(zip(core_ports, outside))
@@ -161,7 +163,7 @@ rin_n inn_src inn 200
 vreset rst_src 0 pwl({reset})
 rreset rst_src rst_n 50
 
-{core_lines(vdd)}
+{core_lines(vdd, COMPARATOR_SUPPLY)}
 
 .ic {' '.join(initial)}
 .save {saved}

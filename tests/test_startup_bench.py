@@ -22,13 +22,13 @@ XMinn DIN INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16
 """
 
 CORE = """
-.subckt sar_adc VDD VSS VREF INP INN CLK RST_N SAMPLE COMPARE
+.subckt sar_adc VDD VDD_COMP VSS VREF INP INN CLK RST_N SAMPLE COMPARE
 + DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 Q QB
 xsample_p VDD VSS SAMPLE INP TOP_P bootstrap_switch
 xsample_n VDD VSS SAMPLE INN TOP_N bootstrap_switch
 xclamp VDD VSS RST_N TOP_P TOP_N top_clamp
-xcomparator VDD VSS COMP_CLK TOP_P TOP_N OUT_P OUT_N comparator
+xcomparator VDD_COMP VSS COMP_CLK TOP_P TOP_N OUT_P OUT_N comparator
 .ends sar_adc
 """
 
@@ -57,6 +57,11 @@ def test_pairs_cover_every_sampler_terminal_and_the_input_gates_only():
     assert ("xadc.top_p", "xadc.xcomparator.dip") in pairs
     assert ("vdd", "xadc.top_n") in pairs
     assert not any("clkb" in a + b for a, b in pairs)
+
+
+def test_core_without_its_comparator_supply_fails():
+    with pytest.raises(SystemExit):
+        stress_pairs(CELLS, CORE.replace(" VDD_COMP VSS VREF", " VSS VREF"))
 
 
 def test_missing_cell_or_sampler_fails():

@@ -25,6 +25,7 @@ are drawn in Magic. The other cells are schematics.
 | Port | Direction | Description |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
+| VDD_COMP | supply | supply of the comparator, its SR latch and the clock gate, at the same voltage as VDD. Routed and decoupled apart from VDD, away from the bank drivers' edges |
 | VSS | supply | ground |
 | VREF | reference | 1.5 V, the bottom plates' high level and the full scale |
 | INP, INN | analog input | differential input about a 0.75 V common mode, sampled on the top plates |
@@ -132,6 +133,12 @@ over the converter bench's eight conversions. The logic's part is 74.3 uW, from 
 netlist simulated at gate level with the same conversions' decisions and OpenSTA's power at the
 typical Liberty (tt_025C_1v80) with the flow's parasitics. The reference delivers 4.18 pC a
 conversion at typical.
+
+The converter bench feeds VDD_COMP from its VDD supply through a 0 V source of its own and
+prints that pin's power as `comparator_power_uw`, which is part of the VDD figure. The
+comparator, its SR latch and the clock gate drew 50.5 of the 66.3 uW at tt_27C_1v80 and 80.0 of
+the 95.0 uW at ff_125C_1v98 (`signoff sim signoff/adc.toml converter --corner CORNER --samples 0`,
+2026-12-20).
 
 The other corners' analog power is 57.2 uW at ss_n40C_1v62, 62.1 uW at ss_125C_1v62 and 95.0 uW
 at ff_125C_1v98, which with the logic's part gives 131.4, 136.3 and 169.1 uW. Their logic part
