@@ -1,8 +1,25 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sundial import model
+from sundial import blocks, model
+from sundial.converter_bench import FITTED, LEVELS_LSB, read_table
 from sundial.linearity import CODES, LSB
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Transistor converter at the converter bench's fitted levels, ss_125C_1v62 without mismatch,
+# run on 2026-12-20 from commit 7507edf with
+#   signoff sim signoff/adc.toml converter --corner ss_125C_1v62 --samples 0
+# once as it stands and once on a copy with tests/faults/msb_switch_one_finger.patch applied.
+# The faulted run's top-plate block run (its top_plate.txt through blocks.array_figures) left
+# +303.89 mV on the top plate after bank 8 fell, so the plate had not yet fallen all the way, and
+#   signoff sim signoff/adc.toml cdac_settling --corner ss_125C_1v62 --samples 0
+# on the faulted copy read difference_clock = +303.76 mV ahead of its absolute value.
+TRANSISTOR_CODES = np.array([49, 258, 410, 514, 642, 765, 893, 974])
+FAULTED_CODES = np.array([49, 255, 410, 514, 642, 768, 893, 974])
+FAULT_SETTLING = 303.89e-3
 
 
 def ideal(**changes):
@@ -100,3 +117,105 @@ def test_kit_parameter_reads_a_plain_value(tmp_path):
     header.write_text(f".include {kit}\n")
     assert model.kit_parameter(header, "sw_mm_cmim") == pytest.approx(4.7e-3)
     assert model.kit_parameter(header, "sw_cap_mim_dw") == pytest.approx(1.5e-7)
+
+
+# Settling
+
+def msb_settling(volts):
+    settling = np.zeros(model.BANKS)
+    settling[0] = volts
+    return settling
+
+
+def bench_levels():
+    return np.array(LEVELS_LSB[:FITTED]) * LSB
+
+
+def test_zero_settling_changes_nothing():
+    parameters = ideal(settling=np.zeros(model.BANKS))
+    levels = (np.arange(CODES) - 512 + 0.37) * LSB
+    assert model.dc_codes(parameters, levels).tolist() == list(range(CODES))
+
+
+def test_unsettled_msb_bank_flips_the_second_decision_where_the_transistors_did():
+    # With the faulted switch the transistors moved only the two levels just inside codes 256 and
+    # 768, where the second decision flipped. The model's first two decisions must agree at every level.
+    settled = model.dc_codes(ideal(), bench_levels())
+    unsettled = model.dc_codes(ideal(settling=msb_settling(FAULT_SETTLING)), bench_levels())
+    assert (settled >> 8).tolist() == (TRANSISTOR_CODES >> 8).tolist()
+    assert (unsettled >> 8).tolist() == (FAULTED_CODES >> 8).tolist()
+
+
+@pytest.mark.parametrize("level_lsb, side", [(252.5, "P"), (-252.5, "N")])
+def test_unsettled_msb_bank_moves_the_code_as_on_transistors(level_lsb, side):
+    # Above mid-scale the P bank falls at the MSB step, below it the N bank.
+    index = LEVELS_LSB.index(level_lsb)
+    transistor_shift = FAULTED_CODES[index] - TRANSISTOR_CODES[index]
+    settled, unsettled = (model.dc_codes(ideal(settling=msb_settling(volts)), [level_lsb * LSB])[0]
+                          for volts in (0.0, FAULT_SETTLING))
+    assert transistor_shift == (3 if side == "P" else -3)
+    assert np.sign(unsettled - settled) == np.sign(transistor_shift)
+
+
+def test_settling_moves_codes_away_from_mid_scale_by_its_size():
+    # The model keeps the step left by bank 8 in the residue for every later decision, so each
+    # code not clipped moves out by the settling in LSB, and the two sides mirror each other.
+    parameters = ideal(settling=msb_settling(FAULT_SETTLING))
+    levels = bench_levels()
+    unsettled = model.dc_codes(parameters, levels)
+    shift = unsettled - model.dc_codes(ideal(), levels)
+    unclipped = (unsettled > 0) & (unsettled < CODES - 1)
+    assert unclipped.sum() == 6
+    expected = np.sign(levels) * FAULT_SETTLING / LSB
+    assert np.max(np.abs(shift - expected)[unclipped]) < 1
+    assert (model.dc_codes(parameters, -levels) == CODES - 1 - unsettled).all()
+
+
+@pytest.mark.xfail(strict=True, reason="the model holds bank 8's settling error at every later decision, while "
+                   "the faulted transistors' top plates read it as about 105 LSB at decision 2, 14 LSB at "
+                   "decision 3 and under half an LSB from decision 7")
+def test_unsettled_msb_bank_moves_codes_as_far_as_on_transistors():
+    shift = model.dc_codes(ideal(settling=msb_settling(FAULT_SETTLING)), bench_levels()) \
+        - model.dc_codes(ideal(), bench_levels())
+    assert np.max(np.abs(shift - (FAULTED_CODES - TRANSISTOR_CODES))) <= 1
+
+
+# Droop
+
+def test_positive_droop_grows_the_held_input_at_later_decisions():
+    # 1.5 LSB of growth by the last decision moves the low bits of 300.2 LSB as 301.7 LSB would,
+    # so each side goes one code out. Twice or half the growth, or the other sign, reads another code.
+    held = 300.2
+    growth = 1.5
+    droop = growth / held / model.decision_times()[-1]
+    levels = np.array([held, -held]) * LSB
+    assert model.dc_codes(ideal(), levels).tolist() == [812, 211]
+    assert model.dc_codes(ideal(droop=droop), levels).tolist() == [813, 210]
+    assert model.dc_codes(ideal(), levels * (1 + growth / held)).tolist() == [813, 210]
+    for wrong in (2 * droop, droop / 2, -droop):
+        assert model.dc_codes(ideal(droop=wrong), levels).tolist() != [813, 210]
+
+
+def case_table(name, folder):
+    lines = [line for line in (CASES / name).read_text().split("\n") if not line.startswith("#")]
+    path = folder / name
+    path.write_text("\n".join(lines))
+    return read_table(path)
+
+
+def test_block_runs_reach_the_model_with_their_signs(tmp_path, monkeypatch):
+    # The droop case table's held difference grows by 3 uV over the span, and its bank 8 still
+    # has 0.12 mV to fall at the clock edge.
+    monkeypatch.setattr(blocks, "simulate", lambda folder, name, text: case_table(f"blocks_{name}.txt", tmp_path))
+    monkeypatch.setattr(blocks, "comparator_offsets_mv",
+                        lambda folder, header, netlist, vdd, levels: np.zeros(len(levels)))
+    monkeypatch.setattr(model, "unit_sigma", lambda header, width, length: 0.0)
+    blocks.array_run.cache_clear()
+    try:
+        parameters = model.measure(tmp_path, "header.spice", "cells.spice", 1.8, 1.5, None, dynamic=False)
+    finally:
+        blocks.array_run.cache_clear()
+    assert blocks.droop_figure(case_table("blocks_droop.txt", tmp_path)) == pytest.approx(3e-3, abs=1e-8)
+    assert parameters.droop == pytest.approx(3e-6 / 300e-9 / 1.5, rel=1e-6)
+    assert parameters.settling[0] == pytest.approx(0.12e-3, abs=1e-9)
+    assert parameters.settling[-1] == pytest.approx(-0.05e-3, abs=1e-9)
