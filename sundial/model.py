@@ -77,12 +77,13 @@ def convert(held, parameters, weights, rng=None):
     weights_p = weights[..., 0, :]
     weights_n = weights[..., 1, :]
     residue = held.copy()
+    unsettled = np.zeros(held.shape)
     code = np.zeros(held.shape, dtype=int)
     times = decision_times()
 
     for step in range(BITS):
         # comparator, with its offset and noise at this common mode
-        seen = residue + parameters.droop * times[step] * held
+        seen = residue + unsettled + parameters.droop * times[step] * held
         if rng is not None:
             seen = seen + parameters.noise[step] * rng.standard_normal(held.shape)
         higher_p = seen > parameters.offsets[step]
@@ -92,11 +93,12 @@ def convert(held, parameters, weights, rng=None):
             break
 
         # the higher side drops one bank, which is still a little above its final value
-        # at the next decision
+        # at the next decision and has settled by the one after
         fall_p = parameters.vref * weights_p[..., step]
         fall_n = parameters.vref * weights_n[..., step]
         left = parameters.settling[step]
-        residue = np.where(higher_p, residue - fall_p + left, residue + fall_n - left)
+        residue = np.where(higher_p, residue - fall_p, residue + fall_n)
+        unsettled = np.where(higher_p, left, -left)
 
     return code
 

@@ -157,24 +157,23 @@ def test_unsettled_msb_bank_moves_the_code_as_on_transistors(level_lsb, side):
     assert np.sign(unsettled - settled) == np.sign(transistor_shift)
 
 
-def test_settling_moves_codes_away_from_mid_scale_by_its_size():
-    # The model keeps the step left by bank 8 in the residue for every later decision, so each
-    # code not clipped moves out by the settling in LSB, and the two sides mirror each other.
+def test_settling_reaches_only_the_next_decision():
+    # Bank 8's step is still unsettled at decision 2 and has settled by decision 3, so a level whose
+    # second decision it does not flip keeps its code, and the two sides mirror each other.
     parameters = ideal(settling=msb_settling(FAULT_SETTLING))
     levels = bench_levels()
     unsettled = model.dc_codes(parameters, levels)
-    shift = unsettled - model.dc_codes(ideal(), levels)
-    unclipped = (unsettled > 0) & (unsettled < CODES - 1)
-    assert unclipped.sum() == 6
-    expected = np.sign(levels) * FAULT_SETTLING / LSB
-    assert np.max(np.abs(shift - expected)[unclipped]) < 1
-    assert (model.dc_codes(parameters, -levels) == CODES - 1 - unsettled).all()
+    settled = model.dc_codes(ideal(), levels)
+    flipped = (unsettled >> 8) != (settled >> 8)
+    assert flipped.sum() == 2
+    assert (unsettled[~flipped] == settled[~flipped]).all()
+    mirrored = model.dc_codes(parameters, -levels) - model.dc_codes(ideal(), -levels)
+    assert (mirrored == -(unsettled - settled)).all()
 
 
-@pytest.mark.xfail(strict=True, reason="the model holds bank 8's settling error at every later decision, while "
-                   "the faulted transistors' top plates read it as about 105 LSB at decision 2, 14 LSB at "
-                   "decision 3 and under half an LSB from decision 7")
 def test_unsettled_msb_bank_moves_codes_as_far_as_on_transistors():
+    # The faulted transistors' top plates read bank 8's error as about 105 LSB at decision 2,
+    # 14 LSB at decision 3 and under half an LSB from decision 7.
     shift = model.dc_codes(ideal(settling=msb_settling(FAULT_SETTLING)), bench_levels()) \
         - model.dc_codes(ideal(), bench_levels())
     assert np.max(np.abs(shift - (FAULTED_CODES - TRANSISTOR_CODES))) <= 1
