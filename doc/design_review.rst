@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it and reported only faults that they could show. A second review
 of the plan added cases R1 to R3. The first converter on transistors was then read as netlists
 and waveforms, which gave DR11 to DR15, and a second reading of the updated plan gave DR16 to
-DR20. The table keeps each failing case, its severity, the fix and the test or run that now
-covers it.
+DR20. A review of the complete converter, with its model and routed logic, gave DR21 to DR24.
+The table keeps each failing case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +156,9 @@ covers it.
      - Regular-Vt PMOS of 0.15 um in the idle stages are now hvt, and the comparator's tail
        has a regular-Vt switch stacked on it (reset current 10.1 uA to 1.0 uA at
        ff_125C_1v98).
-     - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98) is run and missed
-       (95.0 uW in the sign-off run of 2026-12-20), and stands on the pending list. The rest is
-       dynamic, most of it the comparator's integrating nodes charging to VDD.
+     - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98). After these cuts it
+       was 95.0 uW, most of it the comparator's integrating nodes charging to VDD. With the
+       tail stop of DR24 it is 73.1 uW (make check, 2026-12-20).
    * - DR15
      - The bank drives are decoded from two flops that change on one edge, so a routed netlist
        may show a pulse on the side that does not fall.
@@ -205,3 +205,58 @@ covers it.
      - The well is at VDD, as drawn.
      - LVS of the drawn comparator (``signoff run signoff/comparator.toml``) and
        ``comparator_delay`` at ss_n40C_1v62 and 0.75 V.
+   * - DR21
+     - Near 0 V common mode the comparator's trigger sits at the pair's saturation limit (gain
+       of 0.93 to 2.13 at 0 V against 1.21 to 3.78 at 0.75 V), so the latch PMOS mismatch moves
+       the offset between the first and last decisions (-5.32 to +5.03 mV at 3 sigma against
+       ±1.2 mV). A kick below ground must keep every device within VDD plus 5%, and a dynamic node
+       may carry charge from one decision to the next.
+     - serious
+     - Not fixed. Nine recorded attempts (the design failures, Comparator) kicked the latch
+       nodes or the integrating nodes below ground, biased the tail, moved the latch wells and
+       changed the latch devices. The kick is held to 0.05 x VDD by the latch PMOS gates, which
+       face their wells at VDD, and none of the arrangements left the offset's sensitivity to
+       the latch mismatch within the 0.076 per mV that the row needs (0.10 to 0.37). The
+       stress check that the fix called for found the latch nodes 0.16 V below ground at
+       reset. An equalizer between LP and LN and a 1 um output PMOS now hold every device
+       within VDD plus 5%.
+     - ``comparator_offset_shift_1`` to ``_5`` (30 seeds, every corner, extracted), on the
+       pending list but ``_5`` (worst -6.36 to +6.16 mV at decision 1, make check,
+       2026-12-20). ``comparator_stress`` (project row, the delay bench's ratio for every pair
+       of terminals of every comparator device, at most 1.05 at every corner, worst 1.030).
+       ``comparator_memory`` (project row, the offset after a full-scale decision of each sign
+       at 0 and 0.75 V, within ±0.3 mV at every corner, 0 mV). The noise stretch row (0.626 mV
+       at ff_125C_1v98 and 0 V).
+   * - DR22
+     - The model's DNL rests on one comparator draw per sample, so three passing samples say
+       little about the part-to-part spread of the offset shift.
+     - serious
+     - The model rows count as met only together with the offset-shift rows at 3 sigma. The DNL
+       row stands on the pending list with them. The INL row is met on its three draws, and
+       signoff takes a pending row off once nothing fails under it. The model's settling term
+       now reaches the next decision only, as the transistors show it, with tests of its sign
+       and size.
+     - ``model_dnl`` and ``model_inl`` with ``comparator_offset_shift_1`` to ``_3`` in the same
+       sign-off run (DNL 0.90 LSB at worst, INL 0.80 LSB, make check, 2026-12-20). Tests of
+       ``convert`` against the converter with the one-finger MSB switch (``tests/test_model.py``).
+   * - DR23
+     - The register's clock tree takes 32 of its 74 uW, which leaves 9.4 uW on the 150 uW row.
+     - serious
+     - One clkbuf_4 drives the 19 sinks of the root clock and the tree builder skips it. The
+       output flops keep dfrtp_1, and the clock is propagated ahead of repair. The logic draws
+       49.5 uW at typical (``python3 -m sundial.logic_power``, 2026-12-20), and the converter's
+       total is 103.2 uW (make check, 2026-12-20).
+     - ``converter.power_uw`` at typical with ``logic_power_uw``. ``flow_violations``,
+       ``flow_setup_slack``, ``flow_hold_slack`` and ``bank_drive_pulse``.
+   * - DR24
+     - The comparator's integrating nodes charge to VDD after every decision. The comparator
+       draws 50.3 of 65.9 uW at typical and about 77 uW at ff_125C_1v98, where the analog power
+       is 95 uW against 75 uW.
+     - minor
+     - The tail switch is driven by a NOR of CLKB and both outputs, so the tail stops once the
+       decision is out, and the integrating capacitors are 75 fF. The comparator, its SR latch
+       and the clock gate have a supply pin of their own (VDD_COMP), and the converter bench
+       prints their power: 38.4 uW at tt_27C_1v80 and 58.1 uW at ff_125C_1v98, where the analog
+       power is 73.1 uW (make check, 2026-12-20).
+     - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98) and
+       ``converter.comparator_power_uw``.

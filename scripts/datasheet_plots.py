@@ -159,7 +159,7 @@ TABLE_BEGIN = "<!-- figures: begin -->"
 TABLE_END = "<!-- figures: end -->"
 
 # Benches whose netlist holds only the drawn cells, and those with no transistors.
-EXTRACTED = {"comparator_delay", "comparator_noise", "comparator_offset"}
+EXTRACTED = {"comparator_delay", "comparator_noise", "comparator_offset", "comparator_memory"}
 OTHER_SOURCES = {"model": "model", "sar_logic": "RTL", "sar_flow": "routed netlist"}
 
 

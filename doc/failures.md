@@ -113,6 +113,85 @@ kept, and the model's DNL and INL rows stand with the offset shift.
 gain there is 0.99, so the released nodes' kT/C (0.58 mV) reaches the input undivided. It has
 the same cause as the offset shift and waits on the same fix.
 
+**The latch nodes fell 0.16 V below ground as the comparator reset (1.08 x VDD).** When the
+winner's latch node discharged through its 0.5 um switch, the cross-coupled devices dragged the
+losing node, which had nothing but its own 0.5 um switch to hold it, below ground. That put the
+latch and buffer PMOS gates VDD + 0.16 V from their wells at ff_125C_1v98 (1.06 to 1.08 x VDD at
+tt_27C_1v80, ss_125C_1v62 and ff_125C_1v98 in the delay bench, 2026-12-20). A 2 um switch on LP
+and LN held it to -50 mV but sped up the latch's collapse, and the outputs then rose 0.1 V over
+VDD at ss_n40C_1v62. An NMOS of 0.5/0.15 between LP and LN, driven by CLKB, now shares the
+winner's charge with the loser and holds both within -20 mV. At 2 um the output PMOS passed
+the latch's fast collapse on to the outputs as a 0.1 V spike over VDD at ss_n40C_1v62, and at
+1 um it is 0.06 V. The delay bench now prints the ratio for every pair of terminals of every
+comparator device, with the same wire estimates between the cells as the analog core, and the
+row comparator_stress holds it to 1.05: worst 1.040 at ss_n40C_1v62 (`signoff sim
+signoff/adc.toml comparator_delay --corner CORNER --samples 0` at each corner, 2026-12-20), and
+1.030 with the tail stop below (make check, 2026-12-20).
+
+The attempts below followed the ones above on the offset shift, now that the VDD plus 5% limit
+is checked on every comparator device. Each ran in a scratch copy of the comparator with a
+10 mV source in series with one latch PMOS gate, which stands for that device's threshold
+mismatch. The offset it moves at 0.75 V and at 1.46 mV common mode, per mV of the source, is the
+sensitivity S, and the shift's sigma is the difference of the two times the latch PMOS pair's
+sigma (4.6 mV for 32/0.35). The row needs the difference under 0.076 at every corner. The
+comparator's schematic with the equalizer, before the tail stop below, gives 0.31
+(tt_27C_1v80), 0.22 (ss_n40C_1v62), 0.34 (ss_125C_1v62) and 0.37 (ff_125C_1v98), with S at 0 V
+of 0.38 to 0.73 and at 0.75 V of 0.16 to 0.36.
+
+**Attempt 5, negative kick of the latch nodes: the difference fell by a tenth at most.** Two
+MIM capacitors from an edge two inverters after CLKB, which also switched the tail on, kicked LP
+and LN down. A 1 um kick (LP at -0.14 V) gave differences of 0.18 to 0.35, and a 2 um kick (LP
+at -0.37 V, far over the stress limit) 0.15 to 0.31. With a 4 um tail and a 0.5 um pair they
+were 0.16 to 0.39. A lower trigger also shortens the integration, so the gain at the trigger
+fell as the kick grew. A kick beyond 0.05 x VDD cannot be kept in any case, because the latch
+PMOS gates face their wells at VDD.
+
+**Attempt 6, negative start of the integrating nodes: the difference fell by a third.** MIM
+capacitors from the same edge onto DIP and DIN started them at -0.30 to -0.35 V (again far over
+the stress limit). The gain at 0 V rose from 1.6 to 2.4 at tt_27C_1v80, and the differences were
+0.12 to 0.26.
+
+**Attempt 7, a biased tail: the difference rose at the hot fast corner.** With the tail's gate
+on an ideal bias (scratch only) so that the pair's current is the same at both common modes, and
+150 fF cut to 40 fF, the differences were 0.12 to 0.62. With a 0.5 um pair and a -0.16 V start of
+DIP and DIN they were 0.12 (tt_27C_1v80), 0.18 (ss_125C_1v62) and 0.27 (ff_125C_1v98), and the
+comparator took 11 ns at ss_n40C_1v62 and 0.75 V. Even a -0.42 V start left 0.10 to 0.19 at
+ff_125C_1v98. A bias circuit is also outside the plan.
+
+**Attempt 8, latch PMOS wells off VDD: no gain.** Wells held at an ideal 0.9 V or 1.2 V gave
+differences of 0.20 to 0.34, as with the wells at VDD. Wells on their own sources or on the tail
+couple the latch nodes to DIP, DIN or the tail at the edge, as in attempt 2.
+
+**Attempt 9, other latch devices: no gain.** An lvt latch NMOS gave 0.22 to 0.33. Latch PMOS of
+8, 16 and 64 um gave 0.23 to 0.41, so the difference does not fall with width and only area helps,
+through the mismatch itself. A 1 um long latch PMOS gave up to 0.84, and with a regular-Vt one the offset near 0 V left
+the ±40 mV search at ss_n40C_1v62. An NMOS pair cross-coupled on DIP and DIN drew a static current
+through the tail once decided (565 uW at tt_27C_1v80) and did not decide at 0.75 V at
+ss_n40C_1v62.
+
+**Why the shift stays.** In the waveforms at tt_27C_1v80 with the biased tail, the integrated
+difference just before the latch turns on is about the same at both ends of the range (3.2 and
+3.6 mV per mV of input). At 0.75 V the pair stays saturated while the latch regenerates, and the
+difference keeps growing. At 0 V the integrating nodes pass the pair's saturation edge (0.3 to
+0.6 V) within 1 ns, the latch PMOS alone take 1 to 1.5 ns to bring LP and LN up, and the pair in
+triode ties DIP and DIN together through the tail meanwhile, so the latch PMOS mismatch decides.
+None of the arrangements above holds the pair saturated through the regeneration at 0 V. The
+rows comparator_offset_shift_1 to _3, and with them the model's DNL and INL, stay open with the
+figures of the sign-off run.
+
+**The comparator drew 80 of the 95 uW of analog power at ff_125C_1v98.** Its integrating nodes
+charged on to VDD after every decision, and the losing side's lvt latch PMOS then leaked from its
+integrating node into the latch node held at ground for the rest of the half cycle. Per
+decision, 3.4 pJ at ff_125C_1v98 in a scratch copy of the delay bench, 1.2 pJ of it after the
+outputs had switched. The tail switch is now driven by RUN, a NOR of CLKB, OUTP and OUTN, through
+an inverter, so the tail stops once either output rises (2.8 pJ in the same copy). The
+integrating nodes have passed 1.5 V by then, so the capacitors were also cut from 150 to 75 fF
+of MIM. The noise at 0 V and ff_125C_1v98 came out lower on the drawn cell (0.63 mV against
+0.65 mV), because the larger node had lengthened the integration without raising the gain.
+The converter then draws 73.1 uW at ff_125C_1v98 against the row's 75 uW, of which 58.1 uW is
+the comparator, and 54.2 uW at tt_27C_1v80 (`signoff sim signoff/adc.toml converter --corner
+CORNER --samples 0`, 2026-12-20). The delay at ss_n40C_1v62 and 0.75 V fell to 4.18 ns.
+
 ## Sampler and array
 
 **Bottom plate of the boot capacitor held at VDD - 0.7 V.** The kit's pw2dn diode model gives
@@ -466,3 +545,14 @@ five common modes in one run per seed (120 runs, the same values seed for seed),
 sampler record is 16 frames and its noise is taken at three common modes, and the long benches'
 rows come first. The clean-clone CI then took 22 to 23 minutes.
 
+
+**The model kept an unsettled bank's step for every later decision.** `convert` added the step
+left at the next decision into the residue, so it stayed there to the end of the conversion.
+With the MSB switch drawn with one finger (the planted fault) the block run reads 303.9 mV left on
+bank 8, and the model moved every code about 104 codes out (model_error_lsb 119), while the
+transistors moved only the two levels just inside codes 256 and 768, by 3 codes (`signoff sim
+signoff/adc.toml converter --corner ss_125C_1v62 --samples 0` with and without the fault,
+2026-12-20). The faulted top plates read the error as about 105 LSB at decision 2, 14 LSB at
+decision 3 and under half an LSB from decision 7. The step now reaches the next decision only,
+and the model then moves the same two levels by 4 codes. At the design's own settling (under
+5 uV) the change moves no code.
