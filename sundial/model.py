@@ -2,6 +2,7 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -217,13 +218,28 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
     at zero and not simulated, as the DC codes of the transistor comparison need none.
     """
     width, length, units, dummies = unit_capacitor()
-    plate = blocks.top_plate(folder, header, netlist, vdd, vref)
-    weights = np.asarray(plate["weights"], dtype=float)
-    levels = common_modes(weights, vref)[:BITS]
 
-    offsets = np.asarray(blocks.comparator_offsets_mv(folder, header, netlist, vdd, levels)) * 1e-3
-    settling = np.asarray(blocks.settling_mv(folder, header, netlist, vdd, vref)) * 1e-3
-    droop = blocks.droop_mv(folder, header, netlist, vdd, vref) * 1e-3 / blocks.DROOP_SPAN / DROOP_INPUT
+    # The block runs that do not need the array's weights go alongside the array and offset
+    # runs, each ngspice on one thread, in folders of their own.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        droop_run = pool.submit(blocks.droop_mv, folder, header, netlist, vdd, vref)
+        if dynamic:
+            # The noise runs have no device mismatch, because the noise deck's held pair cannot
+            # balance a sample's offset of several millivolts. Mismatch moved it by 1.6% where
+            # it was tried.
+            noise_run = pool.submit(blocks.comparator_noise_mv, folder, header, netlist, vdd, NOISE_LEVELS)
+            distortion_run = pool.submit(sampler_distortion, folder, header, netlist, vdd, vref,
+                                         SAMPLER_FRAMES, SAMPLER_BIN)
+        plate = blocks.top_plate(folder, header, netlist, vdd, vref)
+        weights = np.asarray(plate["weights"], dtype=float)
+        levels = common_modes(weights, vref)[:BITS]
+        offsets = np.asarray(blocks.comparator_offsets_mv(folder, header, netlist, vdd, levels)) * 1e-3
+        settling = np.asarray(blocks.settling_mv(folder, header, netlist, vdd, vref)) * 1e-3
+        droop = droop_run.result() * 1e-3 / blocks.DROOP_SPAN / DROOP_INPUT
+        if dynamic:
+            noise = np.asarray(noise_run.result()) * 1e-3
+            distortion = distortion_run.result()
+
     parameters = Parameters(
         vref=vref, weights=weights, units=units, dummy_units=dummies,
         unit_sigma=unit_sigma(header, width, length), offsets=offsets, noise=np.zeros(BITS),
@@ -231,10 +247,6 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
     if not dynamic:
         return parameters
 
-    # The noise runs have no device mismatch, because the noise deck's held pair cannot balance
-    # a sample's offset of several millivolts. Mismatch moved it by 1.6% where it was tried.
-    noise = np.asarray(blocks.comparator_noise_mv(folder, header, netlist, vdd, NOISE_LEVELS)) * 1e-3
-    distortion = sampler_distortion(folder, header, netlist, vdd, vref, SAMPLER_FRAMES, SAMPLER_BIN)
     sampling = plate["c_total_f"] + plate["c_parasitic_f"]
     return replace(
         parameters,

@@ -556,3 +556,11 @@ signoff/adc.toml converter --corner ss_125C_1v62 --samples 0` with and without t
 decision 3 and under half an LSB from decision 7. The step now reaches the next decision only,
 and the model then moves the same two levels by 4 codes. At the design's own settling (under
 5 uV) the change moves no code.
+
+**The clean-clone CI took 31.8 minutes after the comparator's redraw.** The planted boot
+capacitor fault reruns the model at every corner and sample, and signoff ran its twelve model
+runs two at a time, 115 to 155 s each (830 s in all). Each model run made its block runs one
+after another: the array, the offsets, the droop, the noise and the sampler, about 120 s. The
+droop, noise and sampler runs now go alongside the array and offset runs, each ngspice on one
+thread, which gives the same figures to the last digit in 63 s for two samples at
+tt_27C_1v80 (`signoff sim signoff/adc.toml model --corner tt_27C_1v80 --samples 2`, 2026-12-20).
