@@ -75,6 +75,10 @@ let pair = vecmax(abs(v(xdut.din)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.dip)))
 let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.done)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.dstack)))
+let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.ln)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.lp)))
@@ -85,11 +89,19 @@ let pair = vecmax(abs(v(outp)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(vdd_comparator)))
 let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bn) - v(xdut.done)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bn) - v(xdut.dstack)))
+let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.bn) - v(xdut.ln)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.bn) - v(outn)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.bn) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bp) - v(xdut.done)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.bp) - v(xdut.dstack)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.bp) - v(xdut.lp)))
 let worst = (worst + pair + abs(worst - pair)) / 2
@@ -106,8 +118,6 @@ let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.clkb) - v(xdut.ln)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.clkb) - v(xdut.lp)))
-let worst = (worst + pair + abs(worst - pair)) / 2
-let pair = vecmax(abs(v(xdut.clkb) - v(xdut.tail)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.clkb) - v(xdut.tailtop)))
 let worst = (worst + pair + abs(worst - pair)) / 2
@@ -134,6 +144,14 @@ let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.dip) - v(xdut.tail)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(xdut.dip) - v(vdd_comparator)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.done) - v(xdut.dstack)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.done) - v(xdut.tail)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.done) - v(xdut.tailtop)))
+let worst = (worst + pair + abs(worst - pair)) / 2
+let pair = vecmax(abs(v(xdut.done) - v(vdd_comparator)))
 let worst = (worst + pair + abs(worst - pair)) / 2
 let pair = vecmax(abs(v(inn) - v(xdut.tail)))
 let worst = (worst + pair + abs(worst - pair)) / 2

@@ -11,8 +11,7 @@ set wclkn 1.0;   set wclkp 2.0
 set wbuf1n 0.5; set wbuf1p 1.0
 set wbuf2n 1.0;   set wbuf2p 1.0
 set wcap 6.0
-set wstopp 1.5;  set wstopn 0.42;  # tail stop NOR
-set wruninvn 1.0
+set wdonep 0.6;  set wdonen 0.42;  # tail stop NAND
 set wsrn 0.5;  set wsrp 2.0
 set wqn 0.5;   set wqp 1.0
 set wenn 0.5;  set wenp 1.0
@@ -159,9 +158,8 @@ set uenp [device pfet_01v8_hvt $wenp 0.15]
 set ugaten [device nfet_01v8 $wgaten 0.15]
 set ugatep [device pfet_01v8_hvt $wgatep 0.15]
 set ucap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $wcap l $wcap]
-set ustopp [device pfet_01v8 $wstopp 0.15]
-set ustopn [device nfet_01v8 $wstopn 0.15]
-set uruninvn [device nfet_01v8 $wruninvn 0.15]
+set udonep [device pfet_01v8 $wdonep 0.15]
+set udonen [device nfet_01v8 $wdonen 0.15]
 
 load comparator
 snap internal
@@ -191,8 +189,7 @@ set yin [expr {$yv2 - 1.0}]
 set yip [expr {$yin - 1.35}]
 set yd2 [expr {$yip - 1.05}]
 set yc [expr {($yp + $yl)/2}]
-set ystopp 1.05;  set ystopn 2.7;  set ystopv 3.7;  # stop row above the core
-set ystopg $ystopn
+set ystopp 1.05;  set ystopn 2.7;  set ystopv 3.7;  # tail stop row above the core
 
 # N-well and taps of the PMOS core
 box [um -$xring] [um $ynb] [um $xring] [um 0]
@@ -405,8 +402,8 @@ pin CLK 3 m1 $xg [expr {($yin+$yip)/2}]
 stack 1 3 0 [expr {$yin-0.68}]
 vwire m3 0 [expr {$yin-0.68}] $ycb
 stack 2 4 0 $ycb
-vwire m4 0 $ycb $ystopg
-stack 2 4 0 [expr {$yt-$gpt}]
+vwire m4 0 $ycb [expr {$ysw+$gpsw}]
+stack 2 4 0 [expr {$ysw+$gpsw}]
 
 # Output buffers
 foreach {s out index} {-1 OUTP 6 1 OUTN 7} {
@@ -420,49 +417,41 @@ foreach {s out index} {-1 OUTP 6 1 OUTN 7} {
     pin $out $index m1 [expr {$s*11.0}] [expr {$yin-0.68}]
 }
 
-# Tail stop, above the core: RUN = NOR(CLKB, OUTP, OUTN) and its inverter on the tail switch
+# Tail stop, above the core: DONE = NAND(BP, BN) on the lvt tail's gates
 # The PMOS share the core's well and top VDD rail, the NMOS take a tap rail of their own.
 box [um -8.6] [um 0] [um 8.6] [um [expr {$ystopn-0.75}]]
 paint nwell
 rail p $ystopv -13.0 13.0
-set xstop 3.0;  set xrun 7.0
-set xgo [column $ustopn $ustopp -$xstop -1 $ystopn $ystopp $wstopn $wstopp $ystopv 0 1 1 0]
-set xgc [column $ustopn $ustopp 0 -1 $ystopn $ystopp $wstopn $wstopp $ystopv 0 1 0 0]
-set xgn [column $ustopn $ustopp $xstop 1 $ystopn $ystopp $wstopn $wstopp $ystopv 0 1 0 1]
-set xgrun [column $uruninvn $ustopp $xrun -1 $ystopn $ystopp $wruninvn $wstopp $ystopv 0]
+set xstop 3.0;  set xdone 7.0
+set xgp [column $udonen $udonep -$xstop -1 $ystopn $ystopp $wdonen $wdonep $ystopv 0 0 1 1]
+set xgn [column $udonen $udonep $xstop 1 $ystopn $ystopp $wdonen $wdonep $ystopv 0 1 1 0]
 
-# series PMOS midpoints
-foreach {xa xb} [list [expr {-$xstop+0.5}] -0.5 0.5 [expr {$xstop-0.5}]] {
-    via 1 $xa [expr {$ystopp+0.22}]
-    hwire m2 [expr {$ystopp+0.22}] $xa $xb
-    vwire m2 $xb [expr {$ystopp-0.22}] [expr {$ystopp+0.22}]
-    via 1 $xb [expr {$ystopp-0.22}]
-}
+# series NMOS midpoint
+via 1 -$xstop [expr {$ystopn+0.22}]
+hwire m2 [expr {$ystopn+0.22}] -$xstop $xstop
+vwire m2 $xstop [expr {$ystopn-0.22}] [expr {$ystopn+0.22}]
+via 1 $xstop [expr {$ystopn-0.22}]
 
-# RUN, from the NMOS drains to the inverter
-set yrun [expr {($ystopp+$ystopn)/2}]
-foreach x [list -$xstop 0] {vwire m1 $x [expr {$yrun-0.16}] [expr {$ystopn-0.22}] 0.32}
-foreach x [list -$xstop 0 $xstop $xgrun] {via 1 $x $yrun}
-hwire m2 $yrun -$xstop $xgrun
+# DONE, from both PMOS drains over to the right and down on m3 past the VDD rail and the tail
+# switch to the tail's gates
+set ydone [expr {($ystopp+$ystopn)/2}]
+via 1 $xstop [expr {$ystopp+0.22}]
+vwire m2 $xstop [expr {$ystopp+0.22}] $ydone
+via 1 -$xstop $ydone
+hwire m2 $ydone -$xstop $xdone
+via 2 $xdone $ydone
+vwire m3 $xdone [expr {$yt-$gpt}] $ydone
+via 2 $xdone [expr {$yt-$gpt}]
+hwire m2 [expr {$yt-$gpt}] [expr {1.5*$pitch}] $xdone 0.38
 
-# CLKB from the spine
-stack 1 4 $xgc $ystopg
-rect m4 $xgc [expr {$ystopg-0.3}] 0 [expr {$ystopg+0.3}]
-
-# tail switch gate, down past the VDD rail on m3
-stack 1 3 $xrun $yrun
-vwire m3 $xrun [expr {$ysw+$gpsw}] $yrun
-via 2 $xrun [expr {$ysw+$gpsw}]
-hwire m2 [expr {$ysw+$gpsw}] [expr {1.5*$pitch}] $xrun 0.38
-
-# OUTP and OUTN up the sides on m3
-foreach {s xg ytop} [list -1 $xgo $yrun 1 $xgn [expr {$ystopv-0.6}]] {
-    stack 1 3 [expr {$s*11.0}] [expr {$yin-0.25}]
-    vwire m3 [expr {$s*11.0}] [expr {$yin-0.25}] $ytop
+# BP and BN up the sides on m3, from the first buffers' output lines
+foreach {s xg ytop} [list -1 $xgp $ydone 1 $xgn [expr {$ystopv-0.6}]] {
+    via 2 [expr {$s*11.0}] [expr {$yin-1.0}]
+    vwire m3 [expr {$s*11.0}] [expr {$yin-1.0}] $ytop
     via 2 [expr {$s*11.0}] $ytop
     hwire m2 $ytop [expr {$s*11.0}] $xg
 }
-via 1 $xgo $yrun
+via 1 $xgp $ydone
 vwire m2 $xgn $ystopn [expr {$ystopv-0.6}]
 via 1 $xgn $ystopn
 

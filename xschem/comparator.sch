@@ -22,18 +22,18 @@ C {lab_pin.sym} -480 -130 0 0 {name=l5 lab=CLKB}
 C {lab_pin.sym} -520 -100 0 0 {name=l6 lab=CLK}
 C {lab_pin.sym} -480 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -480 -100 0 0 {name=l8 lab=VSS}
-T {drives the tail, the four reset switches, the equalizer and the tail stop} -440 -120 0 0 0.2 0.2 {}
+T {drives the tail switch, the four reset switches and the equalizer} -440 -120 0 0 0.2 0.2 {}
 T {tail and input pair} -40 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -540 0 0 {name=Mtailsw L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -570 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} -220 -540 0 0 {name=l110 lab=TSWG}
+C {lab_pin.sym} -220 -540 0 0 {name=l110 lab=CLKB}
 C {lab_pin.sym} -180 -510 0 0 {name=l111 lab=TAILTOP}
 C {lab_pin.sym} -180 -540 0 0 {name=l112 lab=VDD}
 T {regular-Vt switch in series with the tail. Alone, the lvt tail leaked
 about 10 uA through the pair and reset devices in reset at ff_125C_1v98} -440 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -540 0 0 {name=Mtail L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=l9 lab=TAILTOP}
-C {lab_pin.sym} -20 -540 0 0 {name=l10 lab=CLKB}
+C {lab_pin.sym} -20 -540 0 0 {name=l10 lab=DONE}
 C {lab_pin.sym} 20 -510 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 -540 0 0 {name=l12 lab=VDD}
 T {wide, for headroom at 0.75 V common mode and ss_n40C_1v62,
@@ -56,7 +56,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -280 0 0 {name=Cintn model=cap_mim_m3_1 W=
 C {lab_pin.sym} 300 -310 0 0 {name=l23 lab=DIN}
 C {lab_pin.sym} 300 -250 0 0 {name=l24 lab=VSS}
 T {75 fF of MIM, about 120 fF with the drawn wiring. The 150 fF of the first cut drew 20 uW more
-at ff_125C_1v98 for no gain at 0 V, and the noise at 0 V held at 0.63 mV with the smaller node} 340 -300 0 0 0.2 0.2 {}
+at ff_125C_1v98 for no gain at 0 V, and the noise at 0 V held at 0.64 mV with the smaller node} 340 -300 0 0 0.2 0.2 {}
 T {latch} -40 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -140 0 0 {name=Mlatpp L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -170 0 0 {name=l25 lab=DIN}
@@ -153,46 +153,27 @@ C {lab_pin.sym} 1820 -180 0 0 {name=l88 lab=VSS}
 T {buffers keep the SR latch state off the latch nodes. The output PMOS is 1 um because at 2 um
 the output rose 0.1 V over VDD at ss_n40C_1v62 as the latch reset} 1500 -100 0 0 0.2 0.2 {}
 T {tail stop} -1060 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -600 0 0 {name=Mstopp1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -630 0 0 {name=l201 lab=VDD}
-C {lab_pin.sym} -1020 -600 0 0 {name=l202 lab=OUTP}
-C {lab_pin.sym} -980 -570 0 0 {name=l203 lab=STOP1}
-C {lab_pin.sym} -980 -600 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -480 0 0 {name=Mstopp2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -510 0 0 {name=l205 lab=STOP1}
-C {lab_pin.sym} -1020 -480 0 0 {name=l206 lab=CLKB}
-C {lab_pin.sym} -980 -450 0 0 {name=l207 lab=STOP2}
-C {lab_pin.sym} -980 -480 0 0 {name=l208 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -360 0 0 {name=Mstopp3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -390 0 0 {name=l209 lab=STOP2}
-C {lab_pin.sym} -1020 -360 0 0 {name=l210 lab=OUTN}
-C {lab_pin.sym} -980 -330 0 0 {name=l211 lab=RUN}
-C {lab_pin.sym} -980 -360 0 0 {name=l212 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -240 0 0 {name=Mstopn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1180 -270 0 0 {name=l213 lab=RUN}
-C {lab_pin.sym} -1220 -240 0 0 {name=l214 lab=CLKB}
-C {lab_pin.sym} -1180 -210 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} -1180 -240 0 0 {name=l216 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 -240 0 0 {name=Mstopn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -270 0 0 {name=l217 lab=RUN}
-C {lab_pin.sym} -1020 -240 0 0 {name=l218 lab=OUTP}
-C {lab_pin.sym} -980 -210 0 0 {name=l219 lab=VSS}
-C {lab_pin.sym} -980 -240 0 0 {name=l220 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -240 0 0 {name=Mstopn3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -780 -270 0 0 {name=l221 lab=RUN}
-C {lab_pin.sym} -820 -240 0 0 {name=l222 lab=OUTN}
-C {lab_pin.sym} -780 -210 0 0 {name=l223 lab=VSS}
-C {lab_pin.sym} -780 -240 0 0 {name=l224 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -600 0 0 {name=Mstopip L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -630 0 0 {name=l225 lab=VDD}
-C {lab_pin.sym} -620 -600 0 0 {name=l226 lab=RUN}
-C {lab_pin.sym} -580 -570 0 0 {name=l227 lab=TSWG}
-C {lab_pin.sym} -580 -600 0 0 {name=l228 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -480 0 0 {name=Mstopin L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -510 0 0 {name=l229 lab=TSWG}
-C {lab_pin.sym} -620 -480 0 0 {name=l230 lab=RUN}
-C {lab_pin.sym} -580 -450 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} -580 -480 0 0 {name=l232 lab=VSS}
-T {RUN is high only while CLK is high and neither output has risen. The tail switch
-then stops once the decision is out, which saves the charge the integrating nodes would
-draw up to VDD for the rest of the half cycle} -1060 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -600 0 0 {name=Mdonep1 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 -630 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} -1020 -600 0 0 {name=l302 lab=BP}
+C {lab_pin.sym} -980 -570 0 0 {name=l303 lab=DONE}
+C {lab_pin.sym} -980 -600 0 0 {name=l304 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -600 0 0 {name=Mdonep2 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 -630 0 0 {name=l305 lab=VDD}
+C {lab_pin.sym} -820 -600 0 0 {name=l306 lab=BN}
+C {lab_pin.sym} -780 -570 0 0 {name=l307 lab=DONE}
+C {lab_pin.sym} -780 -600 0 0 {name=l308 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -450 0 0 {name=Mdonen1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 -480 0 0 {name=l309 lab=DONE}
+C {lab_pin.sym} -1020 -450 0 0 {name=l310 lab=BP}
+C {lab_pin.sym} -980 -420 0 0 {name=l311 lab=DSTACK}
+C {lab_pin.sym} -980 -450 0 0 {name=l312 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -330 0 0 {name=Mdonen2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 -360 0 0 {name=l313 lab=DSTACK}
+C {lab_pin.sym} -1020 -330 0 0 {name=l314 lab=BN}
+C {lab_pin.sym} -980 -300 0 0 {name=l315 lab=VSS}
+C {lab_pin.sym} -980 -330 0 0 {name=l316 lab=VSS}
+T {DONE = NAND(BP, BN) rises as soon as either first buffer has fallen and turns the lvt tail
+off, which saves the charge the integrating nodes would draw up to VDD for the rest of the
+half cycle. The tail's own gate load keeps DONE steady while BP and BN switch, and the switch
+above it still cuts the lvt tail's leakage in reset} -1060 -140 0 0 0.2 0.2 {}

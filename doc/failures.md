@@ -126,7 +126,7 @@ the latch's fast collapse on to the outputs as a 0.1 V spike over VDD at ss_n40C
 comparator device, with the same wire estimates between the cells as the analog core, and the
 row comparator_stress holds it to 1.05: worst 1.040 at ss_n40C_1v62 (`signoff sim
 signoff/adc.toml comparator_delay --corner CORNER --samples 0` at each corner, 2026-12-20), and
-1.030 with the tail stop below (make check, 2026-12-20).
+1.035 with the tail stop below (signoff sim, 2026-12-20).
 
 The attempts below followed the ones above on the offset shift, now that the VDD plus 5% limit
 is checked on every comparator device. Each ran in a scratch copy of the comparator with a
@@ -183,14 +183,24 @@ figures of the sign-off run.
 charged on to VDD after every decision, and the losing side's lvt latch PMOS then leaked from its
 integrating node into the latch node held at ground for the rest of the half cycle. Per
 decision, 3.4 pJ at ff_125C_1v98 in a scratch copy of the delay bench, 1.2 pJ of it after the
-outputs had switched. The tail switch is now driven by RUN, a NOR of CLKB, OUTP and OUTN, through
-an inverter, so the tail stops once either output rises (2.8 pJ in the same copy). The
-integrating nodes have passed 1.5 V by then, so the capacitors were also cut from 150 to 75 fF
-of MIM. The noise at 0 V and ff_125C_1v98 came out lower on the drawn cell (0.63 mV against
-0.65 mV), because the larger node had lengthened the integration without raising the gain.
-The converter then draws 73.1 uW at ff_125C_1v98 against the row's 75 uW, of which 58.1 uW is
-the comparator, and 54.2 uW at tt_27C_1v80 (`signoff sim signoff/adc.toml converter --corner
-CORNER --samples 0`, 2026-12-20). The delay at ss_n40C_1v62 and 0.75 V fell to 4.18 ns.
+outputs had switched. The lvt tail's gate is now DONE, a NAND of the two first buffers' outputs
+(BP and BN), so the tail stops as soon as either side has decided, and the regular-Vt switch
+above it still takes CLKB and cuts the tail's leakage in reset. The integrating nodes have
+passed 1.5 V by then, so the capacitors were also cut from 150 to 75 fF of MIM. The converter
+then draws 73.5 uW at ff_125C_1v98 against the row's 75 uW, of which 58.5 uW is the comparator
+(`signoff sim signoff/adc.toml converter --corner ff_125C_1v98 --samples 0`, 2026-12-20), and
+the noise at 0 V there is 0.64 mV.
+
+**The first tail stop put its own nodes 0.14 V over VDD (1.089 x VDD).** It drove the tail switch
+through a NOR of CLKB, OUTP and OUTN and an inverter. The delay bench's stress list had not yet
+been given the new devices, so the first figures missed it. With them, the node between two
+PMOS of the NOR's stack floated whenever CLKB and a decided output held both ends off, and
+CLKB's rise lifted it to 1.76 V at ss_n40C_1v62. A NOR of OUTP and OUTN alone, with the lvt tail
+as the stopped device, still let RUN rise 0.1 V over VDD as an output rose, because the NOR's
+NMOS turn on only once the output is past their threshold. The NAND of BP and BN that replaced
+it drives the tail's 5.6 um2 gate, which holds DONE still while BP and BN switch (worst ratio
+1.035). A 1.5 um NAND gave 74.5 uW at ff_125C_1v98 and a 3 um one 75.6 uW, because its gates
+load BP and BN, so it is 0.6 um.
 
 ## Sampler and array
 
