@@ -158,7 +158,7 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        ff_125C_1v98).
      - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98). After these cuts it
        was 95.0 uW, most of it the comparator's integrating nodes charging to VDD. With the
-       tail stop of DR24 it is 73.1 uW (make check, 2026-12-20).
+       tail stop of DR24 it is 73.5 uW (clean-clone CI run, 2026-12-20).
    * - DR15
      - The bank drives are decoded from two flops that change on one edge, so a routed netlist
        may show a pulse on the side that does not fall.
@@ -221,23 +221,22 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        reset. An equalizer between LP and LN and a 1 um output PMOS now hold every device
        within VDD plus 5%.
      - ``comparator_offset_shift_1`` to ``_5`` (30 seeds, every corner, extracted), on the
-       pending list but ``_5`` (worst -6.36 to +6.16 mV at decision 1, make check,
-       2026-12-20). ``comparator_stress`` (project row, the delay bench's ratio for every pair
-       of terminals of every comparator device, at most 1.05 at every corner, worst 1.030).
+       pending list but ``_5`` (worst -6.46 to +4.96 mV at decision 1 in the clean-clone CI
+       run of 2026-12-20). ``comparator_stress`` (project row, the delay bench's ratio for every pair
+       of terminals of every comparator device, at most 1.05 at every corner, worst 1.035).
        ``comparator_memory`` (project row, the offset after a full-scale decision of each sign
-       at 0 and 0.75 V, within ±0.3 mV at every corner, 0 mV). The noise stretch row (0.626 mV
+       at 0 and 0.75 V, within ±0.3 mV at every corner, 0 mV). The noise stretch row (0.644 mV
        at ff_125C_1v98 and 0 V).
    * - DR22
      - The model's DNL rests on one comparator draw per sample, so three passing samples say
        little about the part-to-part spread of the offset shift.
      - serious
-     - The model rows count as met only together with the offset-shift rows at 3 sigma. The DNL
-       row stands on the pending list with them. The INL row is met on its three draws, and
-       signoff takes a pending row off once nothing fails under it. The model's settling term
-       now reaches the next decision only, as the transistors show it, with tests of its sign
-       and size.
+     - The model rows count as met only together with the offset-shift rows at 3 sigma, and stand
+       on the pending list with them. The model's settling term now reaches the next decision
+       only, as the transistors show it, with tests of its sign and size.
      - ``model_dnl`` and ``model_inl`` with ``comparator_offset_shift_1`` to ``_3`` in the same
-       sign-off run (DNL 0.90 LSB at worst, INL 0.80 LSB, make check, 2026-12-20). Tests of
+       run (DNL 1.25 LSB and INL 1.17 LSB at worst, both from the third sample, in the clean-clone
+       CI run of 2026-12-20; 0.90 and 0.80 LSB with the draws of the run before). Tests of
        ``convert`` against the converter with the one-finger MSB switch (``tests/test_model.py``).
    * - DR23
      - The register's clock tree takes 32 of its 74 uW, which leaves 9.4 uW on the 150 uW row.
@@ -245,7 +244,7 @@ The table keeps each failing case, its severity, the fix and the test or run tha
      - One clkbuf_4 drives the 19 sinks of the root clock and the tree builder skips it. The
        output flops keep dfrtp_1, and the clock is propagated ahead of repair. The logic draws
        49.5 uW at typical (``python3 -m sundial.logic_power``, 2026-12-20), and the converter's
-       total is 103.2 uW (make check, 2026-12-20).
+       total is 103.3 uW (clean-clone CI run, 2026-12-20).
      - ``converter.power_uw`` at typical with ``logic_power_uw``. ``flow_violations``,
        ``flow_setup_slack``, ``flow_hold_slack`` and ``bank_drive_pulse``.
    * - DR24
@@ -253,10 +252,10 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        draws 50.3 of 65.9 uW at typical and about 77 uW at ff_125C_1v98, where the analog power
        is 95 uW against 75 uW.
      - minor
-     - The tail switch is driven by a NOR of CLKB and both outputs, so the tail stops once the
-       decision is out, and the integrating capacitors are 75 fF. The comparator, its SR latch
+     - The lvt tail's gate is a NAND of the two first buffers' outputs, so the tail stops once
+       either side has decided, and the integrating capacitors are 75 fF. The comparator, its SR latch
        and the clock gate have a supply pin of their own (VDD_COMP), and the converter bench
-       prints their power: 38.4 uW at tt_27C_1v80 and 58.1 uW at ff_125C_1v98, where the analog
-       power is 73.1 uW (make check, 2026-12-20).
+       prints their power: 38.5 uW at tt_27C_1v80 and 58.5 uW at ff_125C_1v98, where the analog
+       power is 73.5 uW (clean-clone CI run, 2026-12-20).
      - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98) and
        ``converter.comparator_power_uw``.

@@ -19,7 +19,7 @@ higher. The comparator is therefore a PMOS-input StrongArm latch, whose common m
 
 RST_N is asynchronous. While it is low the logic holds SAMPLE low and every bank at VREF, and
 `top_clamp` holds both top plates at VSS, so the supplies and the reference can ramp with the
-inputs present. The comparator's tail stops once either output has risen, and its latch nodes
+inputs present. The comparator's tail stops once either side has decided, and its latch nodes
 are tied together in reset. The comparator, its SR latch and the clock gate run from their own
 supply pin (VDD_COMP), are drawn in Magic (`layout/comparator.tcl`, picture in
 `doc/comparator_layout.png`) and are simulated from their extracted netlists. The other cells
@@ -28,11 +28,11 @@ are schematics.
 ## Results
 
 The datasheet (`doc/datasheet.md`) holds every figure at every corner. The main ones below come
-from the sign-off run `make check` of 2026-12-20 on commit d732fec. Its `signoff/adc.toml` caught
-its three planted faults and ended in SIGNOFF FAIL only because two rows then on the pending
-list (the model's INL and the analog power at ff_125C_1v98) had been met, and a met row must
-leave the list. They were taken off, and every row that failed is on the list.
-`signoff/comparator.toml` ended in SIGNOFF PASS with its layout fault caught. Worst values are over
+from the clean-clone CI run of 2026-12-20 on commit 77d3a1c. Its `signoff/adc.toml` caught its
+three planted faults and ended in SIGNOFF FAIL only because the model's INL, met in an earlier
+run and taken off the pending list, was missed again with the comparator's new draws. It is back
+on the list, and every other row that failed was on it. `signoff/comparator.toml` ended in
+SIGNOFF PASS with its layout fault caught. Worst values are over
 the four locked corners (tt_27C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the
 comparator, over common modes of 0, 0.25, 0.5 and 0.75 V. "Extracted" is a bench of the drawn
 cells alone, from their extracted netlists. "Mixed" is a bench of schematic cells that also
@@ -41,28 +41,28 @@ the Python model fed by block runs at the same corner and mismatch sample.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Comparator delay at 1 mV | at most 8 ns | 4.18 ns | ss_n40C_1v62, 0.75 V | extracted |
-| Comparator input-referred noise (an estimate from .noise) | at most 0.9 mV rms | 0.626 mV rms | ff_125C_1v98, 0 V | extracted |
-| Comparator noise, stretch | at most 0.6 mV rms | 0.626 mV rms, missed at 1 of 16 points | ff_125C_1v98, 0 V | extracted |
-| Comparator offset shift, decision 1 against the last, mean and 3 sigma of 30 seeds | within ±1.2 mV | -6.36 to +6.16 mV, missed | ss_125C_1v62 | extracted |
-| The same at decisions 2 and 3 | within ±1.2 mV | -4.47 to +4.37 mV and -2.87 to +2.91 mV, missed | ss_125C_1v62, ss_n40C_1v62 | extracted |
-| The same at decision 5 | within ±1.2 mV | -0.95 to +0.97 mV | ss_n40C_1v62 | extracted |
+| Comparator delay at 1 mV | at most 8 ns | 3.97 ns | ss_n40C_1v62, 0.75 V | extracted |
+| Comparator input-referred noise (an estimate from .noise) | at most 0.9 mV rms | 0.644 mV rms | ff_125C_1v98, 0 V | extracted |
+| Comparator noise, stretch | at most 0.6 mV rms | 0.644 mV rms, missed at 1 of 16 points | ff_125C_1v98, 0 V | extracted |
+| Comparator offset shift, decision 1 against the last, mean and 3 sigma of 30 seeds | within ±1.2 mV | -6.46 to +4.96 mV, missed | ff_125C_1v98 | extracted |
+| The same at decisions 2 and 3 | within ±1.2 mV | -4.55 to +4.00 mV and -2.93 to +2.77 mV, missed | ss_125C_1v62, ss_n40C_1v62 | extracted |
+| The same at decision 5 | within ±1.2 mV | -0.98 to +0.92 mV | ss_n40C_1v62 | extracted |
 | Offset after a full-scale decision of one sign less the other's | within ±0.3 mV | 0 mV | every corner, 0 and 0.75 V | extracted |
-| Comparator, largest voltage across a device over VDD | at most 1.05 | 1.030 | ss_n40C_1v62 | extracted |
+| Comparator, largest voltage across a device over VDD | at most 1.05 | 1.035 | ss_n40C_1v62 | extracted |
 | Capacitance difference of DIP and DIN, LP and LN | at most 0.25 fF | 0.084 fF | ss_n40C_1v62 | extracted |
 | Drawn cells, DRC and LVS | zero errors, match | zero errors, match | comparator, sr_latch, clock_gate | layout |
 | Converter, largest distance from the fitted line | at most 1 LSB at typical, 2 LSB | 0.43 LSB | tt_27C_1v80 | mixed |
-| Converter with mismatch, three seeds | at most 2 LSB | 0.78 LSB | tt_27C_1v80 | mixed |
-| Converter offset and gain error, untrimmed | reported | -0.11 to +0.04 LSB, 0.49 to 0.74% | all corners | mixed |
+| Converter with mismatch, three seeds | at most 2 LSB | 0.45 LSB | tt_27C_1v80 | mixed |
+| Converter offset and gain error, untrimmed | reported | -0.11 to -0.06 LSB, 0.49 to 0.74% | all corners | mixed |
 | Model and transistor codes on the eight levels | within 1 LSB | 1 LSB | every corner | model and mixed |
-| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 103.2 uW (54.2 analog, of it 38.4 comparator, 49.0 logic) | tt_27C_1v80 | mixed and routed |
-| Analog power at the fast hot corner | at most 75 uW | 73.1 uW | ff_125C_1v98 | mixed |
-| Model DNL, worst of 100 draws, three seeds | at most 0.8 LSB | 0.90 LSB, missed | ss_n40C_1v62, seed 1 | model |
-| Model INL, the same | at most 1.0 LSB | 0.80 LSB | ss_n40C_1v62, seed 1 | model |
-| Model SNDR, -0.5 dBFS at 0.97 MHz, worst of 100 draws | at least 56 dB (58.5 stretch) | 59.3 dB | ff_125C_1v98 | model |
+| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 103.3 uW (54.3 analog, of it 38.5 comparator, 49.0 logic) | tt_27C_1v80 | mixed and routed |
+| Analog power at the fast hot corner | at most 75 uW | 73.5 uW | ff_125C_1v98 | mixed |
+| Model DNL, worst of 100 draws, three seeds | at most 0.8 LSB | 1.25 LSB, missed | tt_27C_1v80, seed 3 | model |
+| Model INL, the same | at most 1.0 LSB | 1.17 LSB, missed | tt_27C_1v80, seed 3 | model |
+| Model SNDR, -0.5 dBFS at 0.97 MHz, worst of 100 draws | at least 56 dB (58.5 stretch) | 59.2 dB | ff_125C_1v98 | model |
 | Sampler THD, -0.5 dBFS at 0.97 MHz | at most -70 dBc | -71.4 dBc | ss_n40C_1v62 | mixed |
-| Array settling error at the comparator's clock edge | at most 0.15 mV | 0.0038 mV | ss_125C_1v62 | mixed |
-| Sampler hold droop at 300 ns | at most 0.15 mV | 0.0055 mV | ff_125C_1v98 | mixed |
+| Array settling error at the comparator's clock edge | at most 0.15 mV | 0.0026 mV | ss_125C_1v62 | mixed |
+| Sampler hold droop at 300 ns | at most 0.15 mV | 0.0089 mV | ff_125C_1v98 | mixed |
 | Sampler, largest voltage across a device over VDD | at most 1.05 | 1.040 | ss_n40C_1v62 | mixed |
 | Start-up and mid-conversion reset, largest device voltage over VDD | at most 1.05 | 1.043 | ff_125C_1v98 | mixed |
 | Top plate above the input while the arrays reset and track | at most 10 mV | 5.3 mV | ff_125C_1v98 | mixed |
@@ -75,13 +75,13 @@ Each block's short bench was also run at eleven crossed corners (`make crossed`)
 check of the noise estimate (`make scurve`) is recorded in `doc/comparator_scurve.md`.
 
 Not met, and listed in `signoff/pending` with the reasons: the comparator's offset shift across
-common mode at decisions 1 to 3, and with it the model's DNL. The shift was missed after nine
+common mode at decisions 1 to 3, and with it the model's DNL and INL. The shift was missed after nine
 recorded attempts (`doc/failures.md`). Near 0 V common mode the comparator's input pair leaves
 saturation before its latch has regenerated, so the latch PMOS mismatch moves the offset about
 twice as much there as at 0.75 V. A kick of the latch or integrating nodes below ground is held
 to 0.05 x VDD by the stress limit, and neither it nor the other arrangements tried closed the
-gap. The model's INL is met on its three draws, but like the DNL it counts only once the shift
-rows are met.
+gap. Each of the model's three samples is one comparator draw, so its DNL and INL rows count as
+met only once the shift rows are.
 
 ## Layout of the sources
 

@@ -86,42 +86,42 @@ also holds the drawn cells as extracted. The worst value over each row's common 
 mismatch samples is given at each corner.
 
 <!-- figures: begin -->
-Made by scripts/datasheet_plots.py from make check of 2026-12-20 on commit d732fec. Each corner's figure is the worst over its common modes and samples.
+Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 77d3a1c. Each corner's figure is the worst over its common modes and samples.
 
 | Figure | Unit | Limit | tt_27C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Verdict | Source |
 |---|---|---|---|---|---|---|---|---|
-| clock edge to decision at 1 mV differential input, both polarities, loaded by the SR latch, extracted (`comparator_delay.delay_ns`) | ns | at most 8 | 1.895 | 4.18 | 2.977 | 1.403 | met | extracted |
-| input-referred noise, an estimate from .noise, extracted (`comparator_noise.noise_mv`) | mV rms | at most 0.9 | 0.3938 | 0.4476 | 0.4798 | 0.6261 | met | extracted |
-| input-referred noise, an estimate from .noise, extracted (`comparator_noise.noise_mv`) | mV rms | at most 0.6, stretch | 0.3938 | 0.4476 | 0.4798 | 0.6261 | missed (stretch) | extracted |
+| clock edge to decision at 1 mV differential input, both polarities, loaded by the SR latch, extracted (`comparator_delay.delay_ns`) | ns | at most 8 | 1.766 | 3.97 | 2.844 | 1.284 | met | extracted |
+| input-referred noise, an estimate from .noise, extracted (`comparator_noise.noise_mv`) | mV rms | at most 0.9 | 0.3987 | 0.4484 | 0.4822 | 0.6442 | met | extracted |
+| input-referred noise, an estimate from .noise, extracted (`comparator_noise.noise_mv`) | mV rms | at most 0.6, stretch | 0.3987 | 0.4484 | 0.4822 | 0.6442 | missed (stretch) | extracted |
 | largest distance of a code from the line fitted to the eight DC levels (`converter.line_error_lsb`) | LSB | at most 1 | 0.4334 | - | - | - | met | schematic, comparator extracted |
-| largest distance of a code from the line fitted to the eight DC levels (`converter.line_error_lsb`) | LSB | at most 2 | 0.4334 | 0.3233 | 0.4338 | 0.3915 | met | schematic, comparator extracted |
-| as converter_corners, with device mismatch, three fixed seeds (`converter.line_error_lsb`) | LSB | at most 2 (each of 3 samples) | 0.778 | - | - | - | met | schematic, comparator extracted |
-| untrimmed offset of the fitted line, reported (`converter.offset_lsb`) | LSB | reported, stretch | -0.1094 | -0.0629 | 0.0379 | -0.0666 | reported | schematic, comparator extracted |
-| untrimmed gain error of the fitted line, reported (`converter.gain_error_pct`) | % | reported, stretch | 0.5771 | 0.4869 | 0.5338 | 0.737 | reported | schematic, comparator extracted |
+| largest distance of a code from the line fitted to the eight DC levels (`converter.line_error_lsb`) | LSB | at most 2 | 0.4334 | 0.3233 | 0.3233 | 0.3915 | met | schematic, comparator extracted |
+| as converter_corners, with device mismatch, three fixed seeds (`converter.line_error_lsb`) | LSB | at most 2 (each of 3 samples) | 0.4509 | - | - | - | met | schematic, comparator extracted |
+| untrimmed offset of the fitted line, reported (`converter.offset_lsb`) | LSB | reported, stretch | -0.1094 | -0.0629 | -0.0629 | -0.0666 | reported | schematic, comparator extracted |
+| untrimmed gain error of the fitted line, reported (`converter.gain_error_pct`) | % | reported, stretch | 0.5771 | 0.4869 | 0.4869 | 0.737 | reported | schematic, comparator extracted |
 | largest difference between model and transistor codes on the eight DC levels (`converter.model_error_lsb`) | LSB | at most 1 | 1 | 1 | 1 | 1 | met | schematic, comparator extracted |
-| supply and reference power on transistors plus logic power from the routed netlist (`converter.power_uw`) | uW | at most 150 | 103.2 | - | - | - | met | schematic, comparator extracted |
-| largest DNL over the model's mismatch draws (`model.dnl_lsb`) | LSB | at most 0.8 (each of 3 samples) | 0.7534 | 0.8962 | 0.7428 | 0.4255 | missed | model |
-| largest INL over the model's mismatch draws (`model.inl_lsb`) | LSB | at most 1 (each of 3 samples) | 0.6718 | 0.795 | 0.6476 | 0.2928 | met | model |
-| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 56 (each of 3 samples) | 60.44 | 59.8 | 59.96 | 59.34 | met | model |
-| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 58.5 (each of 3 samples), stretch | 60.44 | 59.8 | 59.96 | 59.34 | met (stretch) | model |
+| supply and reference power on transistors plus logic power from the routed netlist (`converter.power_uw`) | uW | at most 150 | 103.3 | - | - | - | met | schematic, comparator extracted |
+| largest DNL over the model's mismatch draws (`model.dnl_lsb`) | LSB | at most 0.8 (each of 3 samples) | 1.245 | 1.214 | 1.178 | 1.118 | missed | model |
+| largest INL over the model's mismatch draws (`model.inl_lsb`) | LSB | at most 1 (each of 3 samples) | 1.169 | 1.147 | 1.084 | 1.016 | missed | model |
+| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 56 (each of 3 samples) | 60.28 | 59.64 | 59.86 | 59.2 | met | model |
+| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 58.5 (each of 3 samples), stretch | 60.28 | 59.64 | 59.86 | 59.2 | met (stretch) | model |
 | mismatches of the self-checking bench against its model (`sar_logic.failures`) |  | at most 0 | 0 | - | - | - | met | RTL |
 | outputs unknown after reset, in Icarus (`sar_logic.unknown_outputs`) |  | at most 0 | 0 | - | - | - | met | RTL |
 | routing and antenna violations of the routed logic (`sar_flow.violations`) |  | at most 0 | 0 | - | - | - | met | routed netlist |
 | worst setup slack at the slow and the fast corner, 5% derate, 32 MHz (`sar_flow.setup_slack_ns`) | ns | at least 0 | 0.5071 | - | - | - | met | routed netlist |
 | worst hold slack at the slow and the fast corner, 5% derate (`sar_flow.hold_slack_ns`) | ns | at least 0 | 0.1198 | - | - | - | met | routed netlist |
 | largest voltage across two terminals of any sampler or clamp device, or from a comparator input gate to its source, drain or body, over the corner's VDD, while VDD and then VREF ramp with full-scale inputs present and while a conversion is cut short by reset (`startup.stress_ratio`) |  | at most 1.05 | 1.033 | 1.04 | 1.035 | 1.043 | met | schematic, comparator extracted |
-| THD of the held differential values of both samplers on their loads, coherent -0.5 dBFS tone near Nyquist through 200 ohm, frame timing (`sampler_linearity.thd_dbc`) | dBc | at most -70 | -92.37 | -71.39 | -77.48 | -79.58 | met | schematic, comparator extracted |
+| THD of the held differential values of both samplers on their loads, coherent -0.5 dBFS tone near Nyquist through 200 ohm, frame timing (`sampler_linearity.thd_dbc`) | dBc | at most -70 | -92.38 | -71.39 | -77.48 | -79.64 | met | schematic, comparator extracted |
 | largest voltage across any two terminals of any switch device, over the corner's VDD, alternating full-scale inputs (`sampler.stress_ratio`) |  | at most 1.05 | 1.036 | 1.04 | 1.034 | 1.038 | met | schematic, comparator extracted |
-| differential hold droop 300 ns after sampling, 1.5 V and 0 V inputs, top plates stepped as in a conversion (`sampler.droop_mv`) | mV | at most 0.15 | - | - | - | 0.00551 | met | schematic, comparator extracted |
-| peak of either top plate while the arrays return to VREF and the input is tracked, above the higher of the old and new input (`converter.top_plate_excess_mv`) | mV | at most 10 | 3.936 | 3.931 | 3.074 | 5.288 | met | schematic, comparator extracted |
-| analog power from VDD and VREF at 2 MS/s, averaged over the converter bench's conversions (`converter.analog_power_uw`) | uW | at most 75 | - | - | - | 73.12 | met | schematic, comparator extracted |
-| top-plate error at the comparator's clock edge after the MSB bank falls through its own buffer chain (`cdac_settling.error_mv`) | mV | at most 0.15 | - | 0.001498 | 0.003757 | - | met | schematic, comparator extracted |
-| largest voltage across two terminals of any comparator device (gate, drain, source and well), over the corner's VDD, through two decisions and their resets, loaded by the SR latch (`comparator_delay.stress_ratio`) |  | at most 1.05 | 1.021 | 1.03 | 1.021 | 1.023 | met | extracted |
-| larger of the capacitance differences between DIP and DIN and between LP and LN, from the noise bench's AC run on the drawn comparator (`comparator_noise.cap_imbalance_ff`) | fF | at most 0.25 | 0.0761 | 0.0842 | 0.061 | 0.06 | met | extracted |
-| offset at the common mode of decision 1 (0.75 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_1_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -5.866 to 5.694 | -5.858 to 5.873 | -6.364 to 6.163 | -5.777 to 5.339 | missed | extracted |
-| offset at the common mode of decision 2 (0.375 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_2_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -4.161 to 4.078 | -4.347 to 4.399 | -4.467 to 4.368 | -3.883 to 3.622 | missed | extracted |
-| offset at the common mode of decision 3 (0.19 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_3_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -2.59 to 2.544 | -2.871 to 2.908 | -2.77 to 2.716 | -2.347 to 2.195 | missed | extracted |
-| offset at the common mode of decision 5 (0.05 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_5_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -0.8022 to 0.7885 | -0.9549 to 0.9679 | -0.8543 to 0.8394 | -0.7029 to 0.6593 | met | extracted |
+| differential hold droop 300 ns after sampling, 1.5 V and 0 V inputs, top plates stepped as in a conversion (`sampler.droop_mv`) | mV | at most 0.15 | - | - | - | 0.008856 | met | schematic, comparator extracted |
+| peak of either top plate while the arrays return to VREF and the input is tracked, above the higher of the old and new input (`converter.top_plate_excess_mv`) | mV | at most 10 | 3.935 | 3.934 | 3.068 | 5.271 | met | schematic, comparator extracted |
+| analog power from VDD and VREF at 2 MS/s, averaged over the converter bench's conversions (`converter.analog_power_uw`) | uW | at most 75 | - | - | - | 73.53 | met | schematic, comparator extracted |
+| top-plate error at the comparator's clock edge after the MSB bank falls through its own buffer chain (`cdac_settling.error_mv`) | mV | at most 0.15 | - | 0.002211 | 0.002565 | - | met | schematic, comparator extracted |
+| largest voltage across two terminals of any comparator device (gate, drain, source and well), over the corner's VDD, through two decisions and their resets, loaded by the SR latch (`comparator_delay.stress_ratio`) |  | at most 1.05 | 1.026 | 1.035 | 1.025 | 1.022 | met | extracted |
+| larger of the capacitance differences between DIP and DIN and between LP and LN, from the noise bench's AC run on the drawn comparator (`comparator_noise.cap_imbalance_ff`) | fF | at most 0.25 | 0.0761 | 0.0842 | 0.059 | 0.058 | met | extracted |
+| offset at the common mode of decision 1 (0.75 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_1_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -5.907 to 5.095 | -5.716 to 5.293 | -6.245 to 5.391 | -6.458 to 4.959 | missed | extracted |
+| offset at the common mode of decision 2 (0.375 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_2_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -4.319 to 3.796 | -4.381 to 4.139 | -4.545 to 4.001 | -4.491 to 3.508 | missed | extracted |
+| offset at the common mode of decision 3 (0.19 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_3_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -2.733 to 2.415 | -2.927 to 2.768 | -2.881 to 2.547 | -2.748 to 2.16 | missed | extracted |
+| offset at the common mode of decision 5 (0.05 V) less the offset at the last decision's (0.75 V / 512), one mismatch draw, by bisection (`comparator_offset.shift_5_mv`) | mV | at least -1.2 and at most 1.2 (3sigma of 30 samples) | -0.8531 to 0.7555 | -0.9775 to 0.9228 | -0.9071 to 0.8049 | -0.8244 to 0.6467 | met | extracted |
 | offset after a full-scale decision of one sign less the offset after one of the other sign, at the real frame timing (`comparator_memory.memory_mv`) | mV | at least -0.3 and at most 0.3 | 0 | 0 | 0 | 0 | met | extracted |
 | pulses on the bank drives (edges beyond the one a decision calls for in a clock cycle, two to a pulse) over 24 frames of random decisions, routed netlist with its typical extracted delays (`sar_flow.drive_pulses`) |  | at most 0 | 0 | - | - | - | met | routed netlist |
 <!-- figures: end -->
@@ -129,8 +129,8 @@ Made by scripts/datasheet_plots.py from make check of 2026-12-20 on commit d732f
 ## Power
 
 In the sign-off run named above the table of figures, at tt_27C_1v80 and 2 MS/s the converter
-draws 103.2 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
-transistors with the drawn cells extracted, is 54.2 uW (VDD 41.7 uW, VREF 12.5 uW), averaged
+draws 103.3 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
+transistors with the drawn cells extracted, is 54.3 uW (VDD 41.8 uW, VREF 12.5 uW), averaged
 over the converter bench's eight conversions. The logic's part is 49.0 uW, from the routed
 netlist simulated at gate level with the same conversions' decisions and OpenSTA's power at the
 typical Liberty (tt_025C_1v80) with the flow's parasitics. The reference delivers 4.18 pC a
@@ -142,15 +142,15 @@ bench feeds that pin from its VDD supply through a 0 V source of its own and pri
 
 | Corner | Comparator, latch, gate (uW) | Rest of VDD (uW) | VREF (uW) | Analog (uW) | With logic (uW) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 38.4 | 3.3 | 12.5 | 54.2 | 103.2 |
-| ss_n40C_1v62 | 30.3 | 2.7 | 15.0 | 48.0 | 97.0 |
-| ss_125C_1v62 | 33.5 | 2.8 | 15.0 | 51.3 | 100.3 |
-| ff_125C_1v98 | 58.1 | 4.6 | 10.5 | 73.1 | 121.9 |
+| tt_27C_1v80 | 38.5 | 3.3 | 12.5 | 54.3 | 103.3 |
+| ss_n40C_1v62 | 30.1 | 2.7 | 15.0 | 47.8 | 96.8 |
+| ss_125C_1v62 | 33.2 | 2.8 | 15.0 | 51.0 | 100.0 |
+| ff_125C_1v98 | 58.5 | 4.6 | 10.5 | 73.5 | 122.3 |
 
 The logic's part is taken at the typical Liberty at every corner, because the kit's slow and
 fast Liberty are not at the converter's corners, so the totals at the other corners are
-estimates. At ff_125C_1v98 the analog part meets the project's 75 uW row by 1.9 uW. The
-comparator's tail stops once either output has risen, so most of its charge is the integrating
+estimates. At ff_125C_1v98 the analog part meets the project's 75 uW row by 1.5 uW. The
+comparator's tail stops once either side has decided, so most of its charge is the integrating
 nodes' rise to the decision.
 
 ![Power by part](datasheet_power.png)
@@ -191,15 +191,14 @@ These rows are missed and stand in `signoff/pending` with their reasons.
 
 - The comparator's offset shift between the first decisions and the last (rows
   comparator_offset_shift_1 to _3). Its mean plus and minus three sigma over 30 seeds reaches
-  -6.36 to +6.16 mV against ±1.2 mV. The latch PMOS mismatch carries it, and its effect on the
+  -6.46 to +4.96 mV against ±1.2 mV. The latch PMOS mismatch carries it, and its effect on the
   offset near 0 V common mode is about twice that at 0.75 V. Nine attempts are recorded in the
   design failures. Kicks of the latch or integrating nodes below ground are held to 0.05 x VDD
   by the stress limit, and neither they nor the other arrangements brought the two ends of the
   range within the row.
-- The model's DNL (0.90 LSB at worst against 0.8), which follows from that shift at the major
-  transitions. Each of the model's three samples is one comparator draw, so its DNL and INL
-  rows count as met only once the offset-shift rows are. The INL row is met on its three draws
-  (0.80 LSB at worst).
+- The model's DNL and INL (1.25 and 1.17 LSB at worst against 0.8 and 1.0), which follow from
+  that shift at the major transitions. Each of the model's three samples is one comparator draw:
+  the third is over at every corner, and the first two are within both rows.
 
-The comparator noise stretch row (0.6 mV rms) is missed at ff_125C_1v98 and 0 V (0.626 mV rms),
+The comparator noise stretch row (0.6 mV rms) is missed at ff_125C_1v98 and 0 V (0.644 mV rms),
 with the same cause as the offset shift. The model's SNDR stretch row (58.5 dB) is met.
