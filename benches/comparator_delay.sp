@@ -62,6 +62,8 @@ meas tran reset_current avg i(vsense) from=32n to=40n
 let reset_current_ua = reset_current * 1e6
 
 * largest voltage across two terminals of any comparator device, over the corner's VDD
+* One line for each pair of nets that share a device. tests/test_comparator_stress_pairs.py
+* fails when a device of the comparator's netlist has a pair missing here.
 let worst = 0
 let pair = vecmax(abs(v(xdut.bn)))
 let worst = (worst + pair + abs(worst - pair)) / 2

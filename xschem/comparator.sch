@@ -55,8 +55,8 @@ C {lab_pin.sym} -300 -250 0 0 {name=l22 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -280 0 0 {name=Cintn model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -310 0 0 {name=l23 lab=DIN}
 C {lab_pin.sym} 300 -250 0 0 {name=l24 lab=VSS}
-T {75 fF of MIM, about 120 fF with the drawn wiring. The 150 fF of the first cut drew 20 uW more
-at ff_125C_1v98 for no gain at 0 V, and the noise at 0 V held at 0.64 mV with the smaller node} 340 -300 0 0 0.2 0.2 {}
+T {75 fF of MIM, about 120 fF with the drawn wiring. Once the tail stops at the decision, the
+150 fF of the first cut gave no more gain at 0 V, and the noise at 0 V is 0.64 mV at ff_125C_1v98} 340 -300 0 0 0.2 0.2 {}
 T {latch} -40 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -140 0 0 {name=Mlatpp L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -170 0 0 {name=l25 lab=DIN}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1820 -150 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1820 -180 0 0 {name=l88 lab=VSS}
 T {buffers keep the SR latch state off the latch nodes. The output PMOS is 1 um because at 2 um
 the output rose 0.1 V over VDD at ss_n40C_1v62 as the latch reset} 1500 -100 0 0 0.2 0.2 {}
-T {tail stop} -1060 -680 0 0 0.2 0.2 {}
+T {tail stop, 0.6 um: a 1.5 um NAND loaded BP and BN and drew 1 uW more at ff_125C_1v98} -1060 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -600 0 0 {name=Mdonep1 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -630 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} -1020 -600 0 0 {name=l302 lab=BP}

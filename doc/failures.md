@@ -129,7 +129,8 @@ signoff/adc.toml comparator_delay --corner CORNER --samples 0` at each corner, 2
 1.035 with the tail stop below (signoff sim, 2026-12-20).
 
 The attempts below followed the ones above on the offset shift, now that the VDD plus 5% limit
-is checked on every comparator device. Each ran in a scratch copy of the comparator with a
+is checked on every comparator device. Each ran in a scratch copy of the comparator (scratch
+runs of copies of the delay and offset benches at the four corners, 2026-12-20) with a
 10 mV source in series with one latch PMOS gate, which stands for that device's threshold
 mismatch. The offset it moves at 0.75 V and at 1.46 mV common mode, per mV of the source, is the
 sensitivity S, and the shift's sigma is the difference of the two times the latch PMOS pair's
@@ -182,8 +183,8 @@ figures of the sign-off run.
 **The comparator drew 80 of the 95 uW of analog power at ff_125C_1v98.** Its integrating nodes
 charged on to VDD after every decision, and the losing side's lvt latch PMOS then leaked from its
 integrating node into the latch node held at ground for the rest of the half cycle. Per
-decision, 3.4 pJ at ff_125C_1v98 in a scratch copy of the delay bench, 1.2 pJ of it after the
-outputs had switched. The lvt tail's gate is now DONE, a NAND of the two first buffers' outputs
+decision, 3.4 pJ at ff_125C_1v98 in a scratch copy of the delay bench (2026-12-20), 1.2 pJ of it
+after the outputs had switched. The lvt tail's gate is now DONE, a NAND of the two first buffers' outputs
 (BP and BN), so the tail stops as soon as either side has decided, and the regular-Vt switch
 above it still takes CLKB and cuts the tail's leakage in reset. The integrating nodes have
 passed 1.5 V by then, so the capacitors were also cut from 150 to 75 fF of MIM. The converter
@@ -525,6 +526,14 @@ by 0.09 fF. The layout before this change reads 0.31 fF at 0.75 V at the same co
 bench now holds LP and LN 1 mV above DIP and DIN, which defines the latch PMOS orientation alike
 on both sides, and it reads 0.075 to 0.078 fF at every corner and common mode
 (`signoff sim signoff/adc.toml comparator_noise` at the four corners, 2026-12-20).
+
+**The first draw of the latch equalizer moved the offset by 0.9 mV between the ends of the
+range.** It was a turned device with LP on its upper strip and LN on its lower one, its gate pads
+dropped to the CLKB line beside the strips, so CLKB coupled unequally into LP and LN. The
+capacitance difference rose from 0.084 to 0.19 fF and the shift of decision 1 without mismatch
+from -0.16 to +0.44 mV at ss_125C_1v62 (`signoff sim signoff/adc.toml comparator_offset --corner
+ss_125C_1v62 --samples 0`, 2026-12-20). The equalizer is now upright on the axis, LP and LN on
+its two strips and its gate dropping to CLKB on the axis, which gives 0.079 fF and -0.15 mV.
 
 ## Model
 
