@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sundial.converter_bench import PERIOD, ROOT, include_lines, pwl, run_deck, simulate
+from sundial.simulation import PERIOD, ROOT, include_lines, pwl, run_deck, simulate
 
 # Offset search of the offset bench
 SEARCH_LIMIT = 40e-3

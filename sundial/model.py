@@ -9,13 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from sundial import blocks
-from sundial.converter_bench import settings
+from sundial.simulation import PERIOD, ROOT, settings
 from sundial.linearity import BITS, CODES, tone_figures, coherent_bin, transition_linearity
 from sundial.sampler_linearity import sampler_distortion
 
-ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
-PERIOD = 31.25e-9
 INPUT_COMMON_MODE = 0.75
 BANKS = BITS - 1
 

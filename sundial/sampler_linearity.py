@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sundial.converter_bench import FRAME, PERIOD, control_lines, include_lines, settings, simulate
+from sundial.simulation import FRAME, PERIOD, control_lines, include_lines, settings, simulate
 from sundial.linearity import coherent_bin, tone_figures
 
 # Record

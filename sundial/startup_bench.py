@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sundial import converter_bench as converter
-from sundial.converter_bench import FRAME, PERIOD, ROOT, codes_at, core_lines, core_nodes, include_lines, pwl
+from sundial import simulation
+from sundial.converter_bench import codes_at, core_lines, core_nodes
+from sundial.simulation import FRAME, PERIOD, ROOT, include_lines, pwl
 from sundial.linearity import LSB
 
 # Bench timing
@@ -169,7 +170,7 @@ rreset rst_src rst_n 50
 .save {saved}
 .tran 0.1n {times['stop']:.4e}
 
-{converter.control_lines(folder / "startup.txt", saved)}
+{simulation.control_lines(folder / "startup.txt", saved)}
 """
 
 
@@ -189,9 +190,9 @@ def expected_code(volts):
 
 
 def main():
-    folder, header, netlist, vdd, vref = converter.settings()
+    folder, header, netlist, vdd, vref = simulation.settings()
     pairs = stress_pairs(Path(netlist).read_text(), (ROOT / "spice/sar_adc.spice").read_text())
-    table = converter.simulate(folder, "startup", deck(header, netlist, folder, vdd, vref, pairs))
+    table = simulation.simulate(folder, "startup", deck(header, netlist, folder, vdd, vref, pairs))
     times = timeline()
 
     start, restart = times["start"], times["restart"]

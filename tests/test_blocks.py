@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sundial import blocks
-from sundial.converter_bench import read_table
+from sundial.simulation import read_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sundial.converter_bench import ROOT, codes_at, core_lines, core_nodes, read_table, supply_powers
+from sundial.converter_bench import codes_at, core_lines, core_nodes, supply_powers
+from sundial.simulation import ROOT, read_table
 from sundial.startup_bench import subcircuits
 
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sundial import blocks, model
-from sundial.converter_bench import FITTED, LEVELS_LSB, read_table
+from sundial.converter_bench import FITTED, LEVELS_LSB
+from sundial.simulation import read_table
 from sundial.linearity import CODES, LSB
 
 CASES = Path(__file__).resolve().parent / "cases"

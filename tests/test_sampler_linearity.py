@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sundial import sampler_linearity as bench
-from sundial.converter_bench import FRAME, PERIOD
+from sundial.simulation import FRAME, PERIOD
 
 
 def frame_table(frames, held, tracking=0.0, step=1e-9):

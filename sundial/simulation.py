@@ -1,0 +1,80 @@
+"""ngspice runs under signoff, their settings, and the converter's frame timing."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# frame of 16 clock cycles at 32 MHz
+PERIOD = 31.25e-9
+FRAME = 16 * PERIOD
+
+
+def pwl(times, values):
+    return " ".join(f"{time:.4e} {value:.6f}" for time, value in zip(times, values))
+
+
+def include_lines(header, netlist):
+    return "\n".join(f'.include "{path}"' for path in (header, netlist, ROOT / "spice/cdac.spice",
+                                                       ROOT / "spice/sar_adc.spice"))
+
+
+def control_lines(table, saved):
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata {table} {saved}
+quit
+.endc
+.end"""
+
+
+def settings():
+    """Folder, header, netlist, VDD and VREF of this signoff run."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF")
+               if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+
+
+def run_deck(folder, name, text):
+    """Run one deck in ngspice and return its log."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|singular matrix|aborted|no such).*$", text)
+    if done.returncode != 0 or trouble:
+        raise SystemExit(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see {log}")
+    return text
+
+
+def simulate(folder, name, text):
+    """Run one deck in ngspice and return the table it wrote to NAME.txt."""
+    run_deck(folder, name, text)
+    return read_table(folder / f"{name}.txt")
+
+
+def read_table(path):
+    if not path.exists():
+        raise SystemExit(f"{path}: ngspice wrote no data")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SystemExit(f"{path}: unreadable line ({error})")
+    if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 100:
+        raise SystemExit(f"{path}: garbled table")
+    return {name: table[:, column] for column, name in enumerate(names)}
