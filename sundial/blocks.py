@@ -32,7 +32,8 @@ STEP_SPACING = 2 * PERIOD
 KNOWN_CAP = 100e-15
 STEP_ORDER = (8, "known", 7, 6, 5, 4, 3, 2, 1, 0)
 
-# Droop reads
+# Hold run: P at HOLD_INPUT, N at 0 V
+HOLD_INPUT = 1.5
 HOLD_READ = 27.5e-9
 DROOP_SPAN = 300e-9
 
@@ -386,7 +387,7 @@ vreference vref_source 0 pwl(0 0 20n {vref})
 rreference vref_source vref 10
 
 * inputs, P rising after the supplies so that its top plate starts near 0 V
-vinp inp_source 0 pwl(0 0 50n 0 51n 1.5)
+vinp inp_source 0 pwl(0 0 50n 0 51n {HOLD_INPUT})
 vinn inn_source 0 0
 rinp inp_source inp 200
 rinn inn_source inn 200
@@ -434,12 +435,28 @@ def droop_figure(table):
     return (after - before) * 1e3
 
 
-def droop_mv(folder, header, netlist, vdd, vref):
-    """Differential hold droop over 300 ns from just after sampling (mV, signed).
+def sampling_gain(table):
+    """Held differential top-plate voltage over the differential input, at the held read.
 
-    The span holds all ten decisions and the return of the banks. A positive value means that
-    the held difference grew.
+    The switch's gate falls from the input plus VDD to ground when SAMPLE falls, so its
+    overlap puts an input-dependent step on each top plate and the held difference comes
+    out a little under the input. At a mismatch sample the two switches' own offset is
+    counted in this ratio as well, which moves it by well under 0.1%.
+    """
+    held, _ = droop_times()
+    gain = (level_at(table, "v(topp)", held) - level_at(table, "v(topn)", held)) / HOLD_INPUT
+    if not 0.9 < gain < 1.05:
+        raise SystemExit(f"the top plates hold {gain:.4f} of the input, which no sampler gives")
+    return gain
+
+
+def hold_figures(folder, header, netlist, vdd, vref):
+    """Droop and sampling gain from one hold run.
+
+    droop_mv is the change of the held difference over 300 ns from just after sampling
+    (mV, signed). The span holds all ten decisions and the return of the banks, and a
+    positive value means that the held difference grew.
     """
     work = fresh_folder(folder, "droop")
     table = simulate(work, "droop", droop_deck(header, netlist, vdd, vref))
-    return droop_figure(table)
+    return {"droop_mv": droop_figure(table), "sampling_gain": sampling_gain(table)}

@@ -28,9 +28,6 @@ DRAW_SEED = 20261220
 # comparator noise is simulated at these common modes and interpolated
 NOISE_LEVELS = np.array([0.0, 0.375, 0.75])
 
-# differential input of the droop run
-DROOP_INPUT = 1.5
-
 # the sampler's distortion, a shortened record of its own bench
 SAMPLER_FRAMES = 16
 SAMPLER_BIN = 7
@@ -49,6 +46,7 @@ class Parameters:
     noise: np.ndarray            # comparator input-referred noise there, volts rms
     settling: np.ndarray         # step left on the top plate at the next decision, volts
     droop: float                 # growth of the held difference per second, per volt of it
+    sampling_gain: float         # held difference over the input difference
     sampled_noise: float         # differential kT/C, volts rms
     harmonics: dict = field(default_factory=dict)   # sampler harmonic k over the fundamental
 
@@ -154,13 +152,13 @@ def linearity(parameters, weights):
 
 
 def tone(parameters, rng, record=RECORD, tone_bin=TONE_BIN, peak=TONE_PEAK):
-    """The held differential samples of a coherent tone, with the sampler's distortion and kT/C."""
+    """The held differential samples of a coherent tone, with the sampler's gain, distortion and kT/C."""
     phase = 2 * np.pi * tone_bin * np.arange(record) / record + 0.3
     held = peak * np.sin(phase)
     for order, level in parameters.harmonics.items():
         # the harmonic in phase with the fundamental: T_k(sin x) = cos(k x - k pi / 2)
         held = held + level * peak * np.cos(order * phase - order * np.pi / 2)
-    return held + parameters.sampled_noise * rng.standard_normal(record)
+    return parameters.sampling_gain * held + parameters.sampled_noise * rng.standard_normal(record)
 
 
 def spectrum(parameters, weights, rng):
@@ -220,7 +218,7 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
     # The block runs that do not need the array's weights go alongside the array and offset
     # runs, each ngspice on one thread, in folders of their own.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        droop_run = pool.submit(blocks.droop_mv, folder, header, netlist, vdd, vref)
+        hold_run = pool.submit(blocks.hold_figures, folder, header, netlist, vdd, vref)
         if dynamic:
             # The noise runs have no device mismatch, because the noise deck's held pair cannot
             # balance a sample's offset of several millivolts. Mismatch moved it by 1.6% where
@@ -233,7 +231,9 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
         levels = common_modes(weights, vref)[:BITS]
         offsets = np.asarray(blocks.comparator_offsets_mv(folder, header, netlist, vdd, levels)) * 1e-3
         settling = np.asarray(blocks.settling_mv(folder, header, netlist, vdd, vref)) * 1e-3
-        droop = droop_run.result() * 1e-3 / blocks.DROOP_SPAN / DROOP_INPUT
+        hold = hold_run.result()
+        gain = hold["sampling_gain"]
+        droop = hold["droop_mv"] * 1e-3 / blocks.DROOP_SPAN / (gain * blocks.HOLD_INPUT)
         if dynamic:
             noise = np.asarray(noise_run.result()) * 1e-3
             distortion = distortion_run.result()
@@ -241,7 +241,7 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
     parameters = Parameters(
         vref=vref, weights=weights, units=units, dummy_units=dummies,
         unit_sigma=unit_sigma(header, width, length), offsets=offsets, noise=np.zeros(BITS),
-        settling=settling, droop=droop, sampled_noise=0.0)
+        settling=settling, droop=droop, sampling_gain=gain, sampled_noise=0.0)
     if not dynamic:
         return parameters
 
@@ -255,12 +255,14 @@ def measure(folder, header, netlist, vdd, vref, temperature, dynamic=True):
 
 def dc_codes(parameters, levels):
     """Noiseless codes of DC levels with the nominal arrays, for the transistor comparison."""
-    return convert(np.asarray(levels, dtype=float), parameters, nominal_weights(parameters))
+    held = parameters.sampling_gain * np.asarray(levels, dtype=float)
+    return convert(held, parameters, nominal_weights(parameters))
 
 
 def report(parameters):
     lines = [f"unit_sigma_pct = {parameters.unit_sigma * 100:.4f}",
              f"weight_sum = {parameters.weights.sum():.5f}",
+             f"sampling_gain = {parameters.sampling_gain:.6f}",
              f"sampled_noise_mv = {parameters.sampled_noise * 1e3:.4f}"]
     for step in range(BITS):
         lines.append(f"decision {step + 1:2d}: offset {parameters.offsets[step] * 1e3:+8.4f} mV  "

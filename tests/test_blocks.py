@@ -281,3 +281,16 @@ def test_case_tables_match_their_generator(tmp_path):
     generator.main()
     for name in ("blocks_offset_steps.txt", "blocks_top_plate.txt", "blocks_droop.txt"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text()
+
+
+def test_sampling_gain_is_held_difference_over_input(tmp_path):
+    # 1.4978 V against 0.0003 V held for 1.5 V against 0 V
+    table = read_table(case("blocks_droop.txt", tmp_path))
+    assert blocks.sampling_gain(table) == pytest.approx(1.4975 / 1.5, rel=1e-9)
+
+
+def test_swapped_sides_give_no_sampling_gain(tmp_path):
+    swapped = case("blocks_droop.txt", tmp_path, lambda text: text.replace("v(topp)", "v(swap)", 1)
+                   .replace("v(topn)", "v(topp)", 1).replace("v(swap)", "v(topn)", 1))
+    with pytest.raises(SystemExit, match="no sampler gives"):
+        blocks.sampling_gain(read_table(swapped))

@@ -29,7 +29,7 @@ def ideal(**changes):
     settings = dict(
         vref=1.5, weights=units / 512.0, units=units, dummy_units=1, unit_sigma=0.0,
         offsets=np.zeros(model.BITS), noise=np.zeros(model.BITS), settling=np.zeros(model.BANKS),
-        droop=0.0, sampled_noise=0.0)
+        droop=0.0, sampling_gain=1.0, sampled_noise=0.0)
     settings.update(changes)
     return model.Parameters(**settings)
 
@@ -216,6 +216,27 @@ def test_block_runs_reach_the_model_with_their_signs(tmp_path, monkeypatch):
     finally:
         blocks.array_run.cache_clear()
     assert blocks.droop_figure(case_table("blocks_droop.txt", tmp_path)) == pytest.approx(3e-3, abs=1e-8)
-    assert parameters.droop == pytest.approx(3e-6 / 300e-9 / 1.5, rel=1e-6)
+    # The case table holds 1.4978 V against 0.0003 V for the 1.5 V input.
+    assert parameters.sampling_gain == pytest.approx(1.4975 / 1.5, rel=1e-9)
+    assert parameters.droop == pytest.approx(3e-6 / 300e-9 / 1.4975, rel=1e-6)
     assert parameters.settling[0] == pytest.approx(0.12e-3, abs=1e-9)
     assert parameters.settling[-1] == pytest.approx(-0.05e-3, abs=1e-9)
+
+
+def test_sampling_gain_scales_the_held_input():
+    # 400.3 LSB is code 912 on an ideal array. Held at 0.999 of itself it is 399.9 LSB, code
+    # 911, and the negative level moves toward mid-scale the same way.
+    levels = np.array([400.3, -400.3]) * LSB
+    assert model.dc_codes(ideal(), levels).tolist() == [912, 111]
+    assert model.dc_codes(ideal(sampling_gain=0.999), levels).tolist() == [911, 112]
+    assert model.dc_codes(ideal(sampling_gain=1.001), levels).tolist() == [912, 111]
+    assert model.dc_codes(ideal(sampling_gain=0.998), levels).tolist() == [911, 112]
+
+
+def test_sampling_gain_scales_the_tone():
+    rng = np.random.default_rng(1)
+    full = model.tone(ideal(), rng, record=64, tone_bin=3)
+    rng = np.random.default_rng(1)
+    held = model.tone(ideal(sampling_gain=0.998), rng, record=64, tone_bin=3)
+    assert np.allclose(held, 0.998 * full)
+    assert np.max(np.abs(full)) == pytest.approx(model.TONE_PEAK, rel=0.02)
