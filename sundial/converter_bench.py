@@ -228,6 +228,7 @@ def compare_with_model(folder, header, netlist, vdd, vref, levels, codes):
     expected = model.dc_codes(parameters, levels)
     for level, code, modelled in zip(levels, codes, expected):
         print(f"level {level * 1e3:+9.3f} mV  transistors {code:4d}  model {modelled:4d}")
+    print(f"model_sampling_gain = {parameters.sampling_gain:.6f}")
     print(f"model_error_lsb = {np.max(np.abs(codes - expected)):.0f}")
 
 

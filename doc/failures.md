@@ -583,3 +583,17 @@ after another: the array, the offsets, the droop, the noise and the sampler, abo
 droop, noise and sampler runs now go alongside the array and offset runs, each ngspice on one
 thread, which gives the same figures to the last digit in 63 s for two samples at
 tt_27C_1v80 (`signoff sim signoff/adc.toml model --corner tt_27C_1v80 --samples 2`, 2026-12-20).
+
+**The model took the input for the held value.** Its codes sat exactly one code further from
+mid-scale than the transistors' at three of the eight levels at every corner (tt_27C_1v80: 48,
+766 and 975 against 49, 765 and 974), so its gain was about 0.15% high. The array's parasitic
+was not the cause. When SAMPLE falls, each switch's gate drops from its input plus VDD to ground,
+and its overlap pulls the top plate down by an amount that grows with the input, so the held
+difference is a little under the input. The model now multiplies the input by the held difference
+over the input from its own hold run (the droop deck's read just after sampling, 1.5 V against
+0 V): 0.99856 at tt_27C_1v80, 0.99869 at ss_n40C_1v62, 0.99877 at ss_125C_1v62 and 0.99815 at
+ff_125C_1v98. The codes then agree at all eight levels at three corners and at seven at
+ff_125C_1v98, where the model is one code lower at +1347.7 mV (`signoff sim signoff/adc.toml
+converter --corner tt_27C_1v80,ss_n40C_1v62,ss_125C_1v62,ff_125C_1v98 --samples 0 -j 4`,
+2026-12-20, on the model of commit 1c6aedd).
+
