@@ -12,6 +12,8 @@ PRODUCTS = ("6_final.v", "6_final.sdc", "6_final.spef", "6_final_tt.sdf")
 TESTBENCH = ROOT / "flow/tb_sar_gates.sv"
 SCOPE = "tb_sar_gates/dut"
 BITS = 10
+TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBERTY_NAME = re.compile(r"sky130_fd_sc_hd__([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)\.lib")
 
 
 def pdk_file(*parts):
@@ -147,8 +149,42 @@ def parse_power(text):
     return total
 
 
-def logic_power_uw(decisions, folder, flow=FLOW, span=None):
-    """Routed logic power at typical, in uW, over frames span[0] to span[1] - 1.
+def liberty_corner(name):
+    """Process, temperature and voltage of a kit Liberty file, or None for another file.
+
+    Variants of a corner (its _ccsnoise copy) do not match, so each corner is counted once.
+    """
+    found = LIBERTY_NAME.fullmatch(name)
+    if not found:
+        return None
+    process, minus, temperature, volts, hundredths = found.groups()
+    return process, (-1 if minus else 1) * float(temperature), float(f"{volts}.{hundredths}")
+
+
+def nearest_liberty(process, temperature, voltage, names):
+    """The Liberty of the same process nearest in temperature, then nearest in voltage.
+
+    Ties go to the hotter, then to the higher voltage, the one that prices the activity higher.
+    """
+    candidates = [(name, corner) for name in names if (corner := liberty_corner(name)) and corner[0] == process]
+    if not candidates:
+        raise RuntimeError(f"the kit has no {process} Liberty for sky130_fd_sc_hd")
+
+    def distance(candidate):
+        _, (_, degrees, volts) = candidate
+        return round(abs(degrees - temperature), 6), -degrees, round(abs(volts - voltage), 6), -volts
+
+    return min(candidates, key=distance)[0]
+
+
+def corner_liberty(process, temperature, voltage):
+    """The kit's Liberty nearest to a corner, by nearest_liberty."""
+    names = sorted(path.name for path in pdk_file("lib").glob("*.lib"))
+    return nearest_liberty(process, temperature, voltage, names)
+
+
+def logic_power_uw(decisions, folder, flow=FLOW, span=None, liberty=TYPICAL_LIBERTY):
+    """Routed logic power in uW at one kit Liberty, over frames span[0] to span[1] - 1.
 
     The run starts from reset as the converter bench does (release, two flops, then
     the frames), with one list of 10 comparator decisions a frame, MSB first. The
@@ -161,7 +197,9 @@ def logic_power_uw(decisions, folder, flow=FLOW, span=None):
     figures = simulate_gates(results, folder, frames, decisions=decisions, span=span)
     if figures["gate_failures"]:
         raise RuntimeError(f"the routed logic failed {figures['gate_failures']} checks, see {folder / 'gates.log'}")
-    environment = dict(os.environ, SAR_LIBERTY=str(pdk_file("lib/sky130_fd_sc_hd__tt_025C_1v80.lib")),
+    # The activity comes from the typical SDF at every corner. Only the Liberty that prices
+    # it follows the corner, because the flow writes no slow or fast delay file.
+    environment = dict(os.environ, SAR_LIBERTY=str(pdk_file("lib", liberty)),
                        SAR_RESULTS=str(results), SAR_VCD=str(folder / "activity.vcd"), SAR_SCOPE=SCOPE)
     text = run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/power.tcl")], folder / "power.log",
                env=environment)

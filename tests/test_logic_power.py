@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from sundial.logic_power import FLOW, logic_power_uw, parse_power, route_violations, routed, simulate_gates, \
-    slack_figures, worst_slack
+from sundial.logic_power import FLOW, corner_liberty, liberty_corner, logic_power_uw, nearest_liberty, parse_power, \
+    route_violations, routed, simulate_gates, slack_figures, worst_slack
 
 REPORT = (Path(__file__).parent / "cases/sta_power_report.txt").read_text()
 
@@ -32,6 +32,64 @@ def test_report_without_activity_fails():
 def test_empty_report_fails():
     with pytest.raises(ValueError):
         parse_power("")
+
+
+# Liberty of a corner
+KIT = ["sky130_fd_sc_hd__ff_100C_1v65.lib", "sky130_fd_sc_hd__ff_100C_1v95.lib", "sky130_fd_sc_hd__ff_n40C_1v56.lib",
+       "sky130_fd_sc_hd__ff_n40C_1v65.lib", "sky130_fd_sc_hd__ff_n40C_1v76.lib", "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+       "sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib", "sky130_fd_sc_hd__ss_100C_1v40.lib",
+       "sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__ss_n40C_1v28.lib", "sky130_fd_sc_hd__ss_n40C_1v35.lib",
+       "sky130_fd_sc_hd__ss_n40C_1v40.lib", "sky130_fd_sc_hd__ss_n40C_1v44.lib", "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+       "sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib", "sky130_fd_sc_hd__ss_n40C_1v76.lib",
+       "sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__tt_100C_1v80.lib"]
+CORNERS = [(("tt", 27, 1.80), "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+           (("ss", -40, 1.62), "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+           (("ss", 125, 1.62), "sky130_fd_sc_hd__ss_100C_1v60.lib"),
+           (("ff", 125, 1.98), "sky130_fd_sc_hd__ff_100C_1v95.lib")]
+
+
+@pytest.mark.parametrize("corner, expected", CORNERS)
+def test_nearest_liberty_at_the_locked_corners(corner, expected):
+    assert nearest_liberty(*corner, KIT) == expected
+    assert nearest_liberty(*corner, KIT[::-1]) == expected
+
+
+@pytest.mark.parametrize("corner, expected", CORNERS)
+def test_kit_liberty_at_the_locked_corners(corner, expected):
+    assert corner_liberty(*corner) == expected
+
+
+def test_temperature_goes_ahead_of_voltage_in_either_order():
+    names = ["sky130_fd_sc_hd__ff_100C_1v65.lib", "sky130_fd_sc_hd__ff_n40C_1v95.lib"]
+    assert nearest_liberty("ff", 125, 1.98, names) == names[0]
+    assert nearest_liberty("ff", 125, 1.98, names[::-1]) == names[0]
+    names = ["sky130_fd_sc_hd__ss_n40C_1v44.lib", "sky130_fd_sc_hd__ss_n40C_1v60.lib"]
+    assert nearest_liberty("ss", -40, 1.50, names) == names[0]
+    assert nearest_liberty("ss", -40, 1.50, names[::-1]) == names[0]
+
+
+def test_ties_go_to_the_hotter_then_the_higher_voltage():
+    names = ["sky130_fd_sc_hd__ss_n40C_1v60.lib", "sky130_fd_sc_hd__ss_100C_1v60.lib"]
+    assert nearest_liberty("ss", 30, 1.60, names) == names[1]
+    assert nearest_liberty("ss", 30, 1.60, names[::-1]) == names[1]
+    names = ["sky130_fd_sc_hd__ss_n40C_1v60.lib", "sky130_fd_sc_hd__ss_n40C_1v76.lib"]
+    assert nearest_liberty("ss", -40, 1.68, names) == names[1]
+    assert nearest_liberty("ss", -40, 1.68, names[::-1]) == names[1]
+
+
+def test_process_without_a_liberty_fails():
+    for process in ("sf", "nokit"):
+        with pytest.raises(RuntimeError):
+            nearest_liberty(process, 27, 1.80, KIT)
+    with pytest.raises(RuntimeError):
+        nearest_liberty("tt", 27, 1.80, [])
+
+
+def test_liberty_names():
+    assert liberty_corner("sky130_fd_sc_hd__tt_025C_1v80.lib") == ("tt", 25.0, 1.8)
+    assert liberty_corner("sky130_fd_sc_hd__ss_n40C_1v28.lib") == ("ss", -40.0, 1.28)
+    assert liberty_corner("sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib") is None
+    assert liberty_corner("sky130_fd_sc_hd__tt_025C_1v80.lib.gz") is None
 
 
 # timing
@@ -112,6 +170,14 @@ def test_routed_logic_power(tmp_path):
     power = logic_power_uw(FRAMES, tmp_path)
     # 37 flops, 10 clock gates and one clock buffer at 32 MHz: about 50 uW
     assert 30 < power < 75
+
+
+def test_logic_power_follows_the_liberty(tmp_path):
+    # the same activity priced at the fast hot Liberty and at the slow hot one
+    fast = logic_power_uw(FRAMES, tmp_path / "fast", liberty="sky130_fd_sc_hd__ff_100C_1v95.lib")
+    slow = logic_power_uw(FRAMES, tmp_path / "slow", liberty="sky130_fd_sc_hd__ss_100C_1v60.lib")
+    typical = logic_power_uw(FRAMES, tmp_path / "typical")
+    assert slow < typical < fast
 
 
 def test_bad_decisions_fail(tmp_path):
