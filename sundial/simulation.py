@@ -1,4 +1,4 @@
-"""ngspice runs under signoff, their settings, and the converter's frame timing."""
+"""ngspice runs under signoff, their settings, netlist reading, and the converter's frame timing."""
 
 import os
 import re
@@ -23,17 +23,38 @@ def include_lines(header, netlist):
                                                        ROOT / "spice/sar_adc.spice"))
 
 
-def control_lines(table, saved):
+def control_lines(table, saved, steps=""):
+    """Run, then write the saved vectors, after any steps that derive more of them."""
     return f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata {table} {saved}
+{steps}wrdata {table} {saved}
 quit
 .endc
 .end"""
+
+
+def subcircuits(text):
+    """Ports and elements of each .subckt in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    cells = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
+        ports = [word.lower() for word in match[2].split() if "=" not in word]
+        elements = [line.split() for line in match[3].split("\n") if line.strip() and line[0] not in "*."]
+        cells[match[1].lower()] = (ports, elements)
+    return cells
+
+
+def terminals(element):
+    """Nodes of a kit device: every word before its model."""
+    words = [word.lower() for word in element[1:]]
+    for index, word in enumerate(words):
+        if word.startswith("sky130_fd_pr__"):
+            return words[:index]
+    raise SystemExit(f"{element[0]} is not a kit device")
 
 
 def settings():

@@ -2,14 +2,13 @@
 
 import itertools
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from sundial import simulation
 from sundial.converter_bench import codes_at, core_lines, core_nodes
-from sundial.simulation import FRAME, PERIOD, ROOT, include_lines, pwl
+from sundial.simulation import FRAME, PERIOD, ROOT, include_lines, pwl, subcircuits, terminals
 from sundial.linearity import LSB
 
 # Bench timing
@@ -56,26 +55,6 @@ def timeline():
         "restart": restart,
         "stop": restart + FRAME + 20e-9,
     }
-
-
-def subcircuits(text):
-    """Ports and elements of each .subckt in a netlist, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    cells = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
-        ports = [word.lower() for word in match[2].split() if "=" not in word]
-        elements = [line.split() for line in match[3].split("\n") if line.strip() and line[0] not in "*."]
-        cells[match[1].lower()] = (ports, elements)
-    return cells
-
-
-def terminals(element):
-    """Nodes of a kit device: every word before its model."""
-    words = [word.lower() for word in element[1:]]
-    for index, word in enumerate(words):
-        if word.startswith("sky130_fd_pr__"):
-            return words[:index]
-    raise SystemExit(f"{element[0]} is not a kit device")
 
 
 def is_transistor(element):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sundial.startup_bench import subcircuits, terminals
+from sundial.simulation import subcircuits, terminals
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/comparator_delay.sp"
