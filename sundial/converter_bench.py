@@ -1,18 +1,20 @@
 """Converter bench: the analog core on transistors with the SAR logic in d_cosim.
 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VREF. Prints the figures
-as `name = value`.
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VREF, SIGNOFF_PROCESS and
+SIGNOFF_TEMP. Prints the figures as `name = value`.
 """
 
 import os
+from pathlib import Path
 
 import numpy as np
 
 from sundial import model
 from sundial.linearity import LSB, line_fit
-from sundial.logic_power import logic_power_uw
-from sundial.simulation import FRAME, PERIOD, ROOT, control_lines, include_lines, pwl, settings, simulate
+from sundial.logic_power import corner_liberty, logic_power_uw
+from sundial.simulation import FRAME, PERIOD, ROOT, control_lines, include_lines, pwl, settings, simulate, \
+    subcircuits
 
 # DC levels in LSB of the nominal full scale, in the order converted. They span
 # 90% of full scale and avoid 0 V. The ones at -252.5, 2.5 and 252.5 sit 1 to 3
@@ -31,13 +33,81 @@ RESET_RELEASE = 150e-9
 FIRST_FRAME = 16.125e-9 + 6 * PERIOD
 
 
+# Blocks of the power split, by the sar_adc cell that holds them. The comparator, its latch
+# and the clock gate are on VDD_COMP and are measured at its own source.
+SUPPLY_BLOCKS = {"bootstrap_switch": "samplers", "top_clamp": "samplers", "cdac": "bank_drivers"}
+BLOCK_CURRENTS = {"samplers": "samplers_current", "bank_drivers": "bank_drivers_current"}
+
+# The split must close on the VDD power within this, in uW. What it leaves out (junction and
+# GIDL leakage of the VDD devices, and reactive currents, which average to the charge change
+# over the span) is a few nW.
+SPLIT_TOLERANCE_UW = 0.05
+
+# node voltages for the timing diagram
+TIMING_NODES = ["clk", "rst_n", "sample", "compare", "xadc.comp_clk", "xadc.xarray_p.bottom8",
+                "xadc.top_p", "xadc.top_n", "valid"]
+
+
 def frame_starts(first, count):
     return first + FRAME * np.arange(count)
 
 
+def supply_devices(cells, supply="vdd"):
+    """Kit transistors inside xadc with their drain or source on the bench's VDD, by block.
+
+    Each is (block, ngspice name, sign), and sign times the device's drain current in
+    ngspice's own frame gives the current it draws from VDD (supply_current_steps).
+    Capacitors, and transistors with only their gate or body on VDD, draw no average current
+    there and are passed over. Any other element on VDD fails.
+    """
+    ports, elements = cells["sar_adc"]
+    found = []
+
+    def walk(elements, nodes, path, block):
+        for element in elements:
+            name, words = element[0].lower(), [word.lower() for word in element[1:]]
+            model = next((word for word in words if word in cells or word.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                if supply in (nodes.get(word) for word in words[:2]) and name[0] != "c":
+                    raise SystemExit(f"{'.'.join(path + [name])} is on VDD and is neither a device nor a capacitor")
+                continue
+            connected = [nodes.get(word, ".".join(path + [word])) for word in words[:words.index(model)]]
+            if model in cells:
+                inner_ports, inner = cells[model]
+                walk(inner, dict(zip(inner_ports, connected)), path + [name], block or SUPPLY_BLOCKS.get(model, model))
+                continue
+            if supply not in connected or "cap_" in model:
+                continue
+            if "_nfet_" not in model and "_pfet_" not in model:
+                raise SystemExit(f"{'.'.join(path + [name])} ({model}) is on VDD and is not a transistor")
+            if block not in BLOCK_CURRENTS:
+                raise SystemExit(f"{'.'.join(path + [name])} is on VDD inside {block}, which the power split lacks")
+            drain, _, source, _ = connected
+            polarity = -1 if "_pfet_" in model else 1
+            if (drain == supply) != (source == supply):
+                sign = polarity if drain == supply else -polarity
+                found.append((block, f"m.{'.'.join(path + [name])}.m{model}", sign))
+
+    walk(elements, dict(zip(ports, core_nodes("vdd_comp"))), ["xadc"], None)
+    return found
 
 
-def deck(header, netlist, folder, vdd, vref, first_frame):
+def supply_current_steps(devices):
+    """ngspice lines that add up each block's current from VDD.
+
+    ngspice gives [id] as the drain current of the device taken as an nfet and in the mode it
+    is in, so its sign flips whenever drain and source trade places (vds below zero). The
+    product with sign(vds) is the current into the drain, and within a few nW of the static
+    current of its source and body together.
+    """
+    lines = [f"let {vector} = 0 * time" for vector in BLOCK_CURRENTS.values()]
+    for block, name, sign in devices:
+        vector = BLOCK_CURRENTS[block]
+        lines.append(f"let {vector} = {vector} + ({sign}) * @{name}[id] * ((@{name}[vds] ge 0) - (@{name}[vds] lt 0))")
+    return "".join(line + "\n" for line in lines)
+
+
+def deck(header, netlist, folder, vdd, vref, first_frame, devices=()):
     """The converter deck: supplies, sources, the core and the logic."""
     levels = np.array(LEVELS_LSB) * LSB
     # Each level is applied during cycle 0 of its frame, after the arrays reset.
@@ -49,8 +119,11 @@ def deck(header, netlist, folder, vdd, vref, first_frame):
         minus += [minus[-1], 0.75 - level / 2]
     stop = first_frame + FRAME * (len(levels) + 1) + 20e-9
 
-    saved = "v(xadc.top_p) v(xadc.top_n) v(valid) " + " ".join(f"v(d{bit})" for bit in range(9, -1, -1)) \
+    written = " ".join(f"v({node})" for node in TIMING_NODES) + " " + " ".join(f"v(d{bit})" for bit in range(9, -1, -1)) \
         + " i(vsupply) i(vreference) i(vcomparator)"
+    saved = written + "".join(f"\n+ @{name}[id] @{name}[vds]" for _, name, _ in devices)
+    if devices:
+        written += " " + " ".join(BLOCK_CURRENTS.values())
     return f"""* converter bench
 {include_lines(header, netlist)}
 
@@ -78,7 +151,7 @@ rreset rst_src rst_n 50
 .save {saved}
 .tran 0.1n {stop:.4e}
 
-{control_lines(folder / "converter.txt", saved)}
+{control_lines(folder / "converter.txt", written, supply_current_steps(devices) if devices else "")}
 """
 
 
@@ -167,9 +240,41 @@ def supply_powers(table, span, vdd, vref):
     return supply, reference, comparator
 
 
+def block_powers(table, span, vdd):
+    """Power that the samplers and the bank drivers draw from VDD, averaged over the span."""
+    return {block: average(table, vector, *span) * vdd for block, vector in BLOCK_CURRENTS.items()}
+
+
+def split_gap_uw(parts, total):
+    """How far the parts of the power split fall short of the total, in uW.
+
+    A gap larger than SPLIT_TOLERANCE_UW either way means a block is missed or counted twice.
+    """
+    gap = total - sum(parts.values())
+    if abs(gap) > SPLIT_TOLERANCE_UW:
+        raise SystemExit(f"the power by block misses the total by {gap:.4f} uW, more than {SPLIT_TOLERANCE_UW} uW")
+    return gap
+
+
+def logic_liberty(vdd):
+    """The kit Liberty nearest to this run's corner."""
+    missing = [name for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP") if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
+    try:
+        return corner_liberty(os.environ["SIGNOFF_PROCESS"].lower(), float(os.environ["SIGNOFF_TEMP"]), vdd)
+    except RuntimeError as error:
+        raise SystemExit(f"logic power: {error}")
+
+
 def main():
     folder, header, netlist, vdd, vref = settings()
-    table = simulate(folder, "converter", deck(header, netlist, folder, vdd, vref, FIRST_FRAME))
+    # chosen ahead of the run, so that a corner with no Liberty stops at once
+    liberty = logic_liberty(vdd)
+    cells = subcircuits("\n".join(Path(path).read_text() for path in
+                                   (netlist, ROOT / "spice/cdac.spice", ROOT / "spice/sar_adc.spice")))
+    devices = supply_devices(cells)
+    table = simulate(folder, "converter", deck(header, netlist, folder, vdd, vref, FIRST_FRAME, devices))
     starts = frame_starts(FIRST_FRAME, len(LEVELS_LSB) + 1)
     # Frame k's code is on data[9:0] from the start of frame k+1.
     codes = codes_at(table, starts[1:] + 10e-9, vdd)
@@ -180,6 +285,7 @@ def main():
 
     span = (starts[1], starts[-1])
     supply, reference, comparator = supply_powers(table, span, vdd, vref)
+    blocks = block_powers(table, span, vdd)
     conversions = len(LEVELS_LSB) - 1
     charge = -average(table, "i(vreference)", *span) * (span[1] - span[0]) / conversions
     # Top plates while the arrays return to VREF and the inputs are tracked
@@ -199,14 +305,21 @@ def main():
     print(f"gain_error_pct = {gain:.4f}")
     # the routed register, run at gate level with this run's decisions
     decisions = [[int(bit) for bit in f"{code:010b}"] for code in codes]
-    logic = logic_power_uw(decisions, folder / "logic")
+    logic = logic_power_uw(decisions, folder / "logic", liberty=liberty)
+    total = (supply + reference) * 1e6 + logic
+    parts = {"comparator": comparator * 1e6, "samplers": blocks["samplers"] * 1e6,
+             "bank_drivers": blocks["bank_drivers"] * 1e6, "reference": reference * 1e6, "logic": logic}
 
-    print(f"power_uw = {(supply + reference) * 1e6 + logic:.3f}")
+    print(f"power_uw = {total:.3f}")
     print(f"analog_power_uw = {(supply + reference) * 1e6:.3f}")
     print(f"comparator_power_uw = {comparator * 1e6:.3f}")
+    print(f"samplers_power_uw = {parts['samplers']:.3f}")
+    print(f"bank_drivers_power_uw = {parts['bank_drivers']:.3f}")
     print(f"logic_power_uw = {logic:.3f}")
+    print(f"logic_liberty: {Path(liberty).stem}")
     print(f"supply_power_uw = {supply * 1e6:.3f}")
     print(f"reference_power_uw = {reference * 1e6:.3f}")
+    print(f"power_split_gap_uw = {split_gap_uw(parts, total):.4f}")
     print(f"top_plate_peak_v = {peak:.4f}")
     print(f"top_plate_excess_mv = {excess * 1e3:.3f}")
     print(f"vref_charge_pc = {charge * 1e12:.4f}")

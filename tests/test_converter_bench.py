@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from sundial.converter_bench import codes_at, core_lines, core_nodes, supply_powers
+from sundial.converter_bench import BLOCK_CURRENTS, FIRST_FRAME, SPLIT_TOLERANCE_UW, TIMING_NODES, block_powers, \
+    codes_at, core_lines, core_nodes, deck, split_gap_uw, supply_current_steps, supply_devices, supply_powers
 from sundial.simulation import ROOT, read_table
-from sundial.startup_bench import subcircuits
+from sundial.simulation import subcircuits
 
 
 def write_table(path, time, words, vdd=1.8):
@@ -81,3 +82,92 @@ def test_comparator_power_is_a_share_of_the_supply_power():
     assert supply == pytest.approx(54e-6)
     assert reference == pytest.approx(12e-6)
     assert comparator == pytest.approx(36e-6)
+
+
+# power by block
+CASES = ROOT / "tests/cases"
+STAND_IN = (CASES / "supply_split.spice").read_text()
+
+
+def test_supply_devices_of_the_stand_in_core():
+    assert supply_devices(subcircuits(STAND_IN)) == [
+        ("samplers", "m.xadc.xsample_p.xmsource_up.msky130_fd_pr__pfet_01v8", 1),
+        ("samplers", "m.xadc.xsample_p.xmdrain_up.msky130_fd_pr__pfet_01v8", -1),
+        ("bank_drivers", "m.xadc.xarray_n.xbuffer8.xmoutput_p.msky130_fd_pr__pfet_01v8_hvt", 1),
+        ("bank_drivers", "m.xadc.xarray_n.xmsource_follower.msky130_fd_pr__nfet_01v8", 1),
+        ("samplers", "m.xadc.xclamp.xmreset_up.msky130_fd_pr__pfet_01v8", 1)]
+
+
+@pytest.mark.parametrize("after, added", [
+    ("xsample_p VDD VSS SAMPLE INP TOP_P bootstrap_switch", "rbias VDD TOP_P 1k"),
+    ("XMclamp_p TOP_P clamp VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1",
+     "XRleak VDD clamp VSS sky130_fd_pr__res_generic_po W=1 L=1"),
+    ("cwire_top TOP_P VSS 15f", "xextra VDD VSS CLK TOP_P TOP_N OUT_P OUT_N comparator")])
+def test_anything_else_on_vdd_fails(after, added):
+    assert after in STAND_IN
+    with pytest.raises(SystemExit):
+        supply_devices(subcircuits(STAND_IN.replace(after, f"{after}\n{added}")))
+
+
+def test_supply_devices_of_the_core():
+    netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
+    cells = subcircuits(netlist + (ROOT / "spice/cdac.spice").read_text() + (ROOT / "spice/sar_adc.spice").read_text())
+    devices = supply_devices(cells)
+    blocks = [block for block, _, _ in devices]
+    # nine in each sampler and one in the clamp, two in each of the 18 buffer chains
+    assert blocks.count("samplers") == 19
+    assert blocks.count("bank_drivers") == 36
+    signs = {name: sign for _, name, sign in devices}
+    assert signs["m.xadc.xsample_n.xmrecharge.msky130_fd_pr__pfet_01v8"] == -1
+    assert signs["m.xadc.xarray_p.xbuffer8.xmoutput_p.msky130_fd_pr__pfet_01v8_hvt"] == 1
+
+
+def test_block_current_follows_the_mode_of_each_device():
+    name = "m.xadc.xsample_p.xmdrain_up.msky130_fd_pr__pfet_01v8"
+    lines = supply_current_steps([("samplers", name, -1)]).splitlines()
+    assert lines[:2] == [f"let {vector} = 0 * time" for vector in BLOCK_CURRENTS.values()]
+    assert lines[2] == (f"let samplers_current = samplers_current + (-1) * @{name}[id]"
+                        f" * ((@{name}[vds] ge 0) - (@{name}[vds] lt 0))")
+
+
+def test_split_changes_only_what_the_deck_saves(tmp_path):
+    devices = supply_devices(subcircuits(STAND_IN))
+    plain = deck("header.spice", "cells.spice", tmp_path, 1.8, 1.5, FIRST_FRAME)
+    split = deck("header.spice", "cells.spice", tmp_path, 1.8, 1.5, FIRST_FRAME, devices)
+
+    def circuit(text):
+        return [line for line in text.splitlines() if not line.startswith((".save", "+ @", "let ", "wrdata"))]
+
+    assert circuit(plain) == circuit(split)
+    assert f"+ @{devices[0][1]}[id] @{devices[0][1]}[vds]" in split.splitlines()
+    written = next(line for line in split.splitlines() if line.startswith("wrdata")).split()
+    assert {f"v({node})" for node in TIMING_NODES} | set(BLOCK_CURRENTS.values()) <= set(written)
+
+
+def test_power_by_block_known_answers():
+    table = read_table(CASES / "converter_currents.txt")
+    span = (0.5e-6, 4.5e-6)
+    supply, reference, comparator = supply_powers(table, span, 1.8, 1.5)
+    blocks = block_powers(table, span, 1.8)
+    assert supply == pytest.approx(71.1e-6)
+    assert reference == pytest.approx(69.0e-6)
+    assert comparator == pytest.approx(63.0e-6)
+    assert blocks["samplers"] == pytest.approx(3.6e-6)
+    assert blocks["bank_drivers"] == pytest.approx(4.5e-6)
+
+    logic = 50.0
+    parts = {"comparator": comparator * 1e6, "samplers": blocks["samplers"] * 1e6,
+             "bank_drivers": blocks["bank_drivers"] * 1e6, "reference": reference * 1e6, "logic": logic}
+    total = (supply + reference) * 1e6 + logic
+    assert split_gap_uw(parts, total) == pytest.approx(0.0, abs=1e-9)
+    assert split_gap_uw(parts, total + 0.9 * SPLIT_TOLERANCE_UW) == pytest.approx(0.9 * SPLIT_TOLERANCE_UW)
+
+
+def test_split_that_misses_a_block_fails():
+    parts = {"comparator": 63.0, "samplers": 3.6, "bank_drivers": 4.5, "reference": 69.0, "logic": 50.0}
+    total = sum(parts.values())
+    for name in ("samplers", "bank_drivers"):
+        with pytest.raises(SystemExit):
+            split_gap_uw({**parts, name: 0.0}, total)
+    with pytest.raises(SystemExit):
+        split_gap_uw({**parts, "samplers": parts["samplers"] + 2 * SPLIT_TOLERANCE_UW}, total)
