@@ -129,34 +129,72 @@ def spectrum_plot(records, run, out):
     figure.savefig(out / "datasheet_spectrum.png", dpi=DPI)
 
 
-def power_plot(run, out):
-    parts = [("supply_power_uw", "VDD, analog"), ("reference_power_uw", "VREF"), ("logic_power_uw", "logic, routed, typical Liberty")]
-    runs = {folder.name: figures(folder / "command.log") for folder in bench_runs(run, "converter")}
-    figure, axes = plt.subplots(figsize=(6, 3.2))
-    for position, corner in enumerate(CORNERS):
+# power by block, bottom to top, as the converter bench prints it
+POWER_PARTS = [("comparator_power_uw", "comparator, latch, clock gate"), ("samplers_power_uw", "samplers and clamp"),
+               ("bank_drivers_power_uw", "bank drivers"), ("reference_power_uw", "VREF"),
+               ("logic_power_uw", "logic, routed, at the named Liberty")]
+LIBERTY_LINE = re.compile(r"(?m)^logic_liberty: (\S+)\s*$")
+
+
+def converter_runs(run):
+    """Figures and logic Liberty of the converter bench at each corner."""
+    runs = {}
+    for folder in bench_runs(run, "converter"):
+        log = folder / "command.log"
+        if not log.is_file():
+            fail(f"{folder} has no command.log")
+        found = figures(log)
+        liberty = LIBERTY_LINE.findall(log.read_text(errors="replace"))
+        found["liberty"] = liberty[-1] if liberty else None
+        runs[folder.name] = found
+    for corner in CORNERS:
         if corner not in runs:
             fail(f"no converter run at {corner}")
+        missing = [name for name, _ in POWER_PARTS if name not in runs[corner]] + \
+            [name for name in ("power_uw", "liberty") if runs[corner].get(name) is None]
+        if missing:
+            fail(f"converter run at {corner} printed no {', '.join(missing)}")
+    return runs
+
+
+def power_plot(runs, run, out):
+    figure, axes = plt.subplots(figsize=(8, 3.4))
+    for position, corner in enumerate(CORNERS):
         bottom = 0.0
-        for index, (name, label) in enumerate(parts):
-            if name not in runs[corner]:
-                fail(f"converter run at {corner} printed no {name}")
+        for index, (name, label) in enumerate(POWER_PARTS):
             value = runs[corner][name]
             axes.bar(position, value, bottom=bottom, color=f"C{index}", label=label if position == 0 else None)
             bottom += value
-        axes.text(position, bottom + 2, f"{bottom:.0f}", ha="center", fontsize=8)
+        axes.text(position, bottom + 2, f"{runs[corner]['power_uw']:.0f}", ha="center", fontsize=8)
     axes.axhline(150, color="red", linestyle="--", linewidth=1, label="limit at typical")
     axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
     axes.set_ylabel("power at 2 MS/s (uW)")
-    axes.legend(fontsize=7)
+    axes.set_ylim(0, 1.15 * max([150] + [runs[corner]["power_uw"] for corner in CORNERS]))
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     footer(figure, run, "bench converter")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "datasheet_power.png", dpi=DPI)
+
+
+def power_table(runs, run_name):
+    lines = [f"Made by scripts/datasheet_plots.py from {run_name}. Each figure is averaged over the converter "
+             "bench's eight conversions at 2 MS/s.", "",
+             "| Corner | Comparator, latch, gate (uW) | Samplers and clamp (uW) | Bank drivers (uW) | VREF (uW) "
+             "| Logic (uW) | Logic Liberty | Total (uW) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = runs[corner]
+        cells = [f"{found[name]:.1f}" for name, _ in POWER_PARTS]
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {found['liberty']} | {found['power_uw']:.1f} |")
+    return "\n".join(lines)
 
 
 # the datasheet's table of figures
 
 TABLE_BEGIN = "<!-- figures: begin -->"
 TABLE_END = "<!-- figures: end -->"
+POWER_BEGIN = "<!-- power: begin -->"
+POWER_END = "<!-- power: end -->"
 
 # Benches whose netlist holds only the drawn cells, and those with no transistors.
 EXTRACTED = {"comparator_delay", "comparator_noise", "comparator_offset", "comparator_memory"}
@@ -238,13 +276,13 @@ def figures_table(values, specs, run_name):
     return "\n".join(lines)
 
 
-def write_table(datasheet, table):
+def write_table(datasheet, table, begin=TABLE_BEGIN, end=TABLE_END):
     text = datasheet.read_text()
-    if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1:
-        fail(f"{datasheet} must hold one {TABLE_BEGIN} and one {TABLE_END}")
-    head, rest = text.split(TABLE_BEGIN)
-    _, tail = rest.split(TABLE_END)
-    datasheet.write_text(f"{head}{TABLE_BEGIN}\n{table}\n{TABLE_END}{tail}")
+    if text.count(begin) != 1 or text.count(end) != 1:
+        fail(f"{datasheet} must hold one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    datasheet.write_text(f"{head}{begin}\n{table}\n{end}{tail}")
 
 
 def main():
@@ -263,8 +301,10 @@ def main():
     records = model_runs(arguments.run)
     linearity_plot(records, arguments.run, arguments.out)
     spectrum_plot(records, arguments.run, arguments.out)
-    power_plot(arguments.run, arguments.out)
+    runs = converter_runs(arguments.run)
+    power_plot(runs, arguments.run, arguments.out)
     write_table(arguments.datasheet, figures_table(values, rows([arguments.config]), arguments.name))
+    write_table(arguments.datasheet, power_table(runs, arguments.name), POWER_BEGIN, POWER_END)
 
 
 if __name__ == "__main__":
