@@ -47,9 +47,10 @@ layout-png: layout
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/png.py \
 		-rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png -rd lyp=$(LYP)
 
-# doc/datasheet_*.png and the datasheet's table of figures, from the last `make check` (RUN names it)
+# doc/datasheet_*.png and the datasheet's tables of figures and of power, from the last `make check` (RUN names it)
 plots:
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/adc --out doc --name "$(RUN)"
+	$(PYTHON) scripts/timing_diagram.py build/signoff/adc/spec/converter/$(CORNER) --out doc/datasheet_timing.png
 
 test:
 	$(PYTHON) -m pytest -q tests
