@@ -583,3 +583,17 @@ after another: the array, the offsets, the droop, the noise and the sampler, abo
 droop, noise and sampler runs now go alongside the array and offset runs, each ngspice on one
 thread, which gives the same figures to the last digit in 63 s for two samples at
 tt_27C_1v80 (`signoff sim signoff/adc.toml model --corner tt_27C_1v80 --samples 2`, 2026-12-20).
+
+## Converter bench
+
+**`.probe` could not split the VDD power by block.** ngspice 45 inserts its 0 V measuring sources
+only at instances at the top of the deck, so `.probe I(xadc.xsample_p)` was dropped with "Could
+not find the instance line" and `.probe` reaches no further than the pins of `xadc`. The bench
+now adds up the drain currents (`[id]`) of the kit transistors that have their drain or source on
+VDD, by block. BSIM4 gives no source or body current, and it gives `[id]` in the frame of the mode
+that the device is in, so we multiply it by the sign of `[vds]`. Without that, a PMOS whose drain
+overshoots VDD for a moment counts its reverse current forward, and in a scratch run of one
+sky130 inverter at ff_125C_1v98 the charge drawn from VDD came out 1.9% high. In a scratch run of
+the converter deck's first 1.4 us at tt_27C_1v80 (2026-12-20), the samplers' and bank drivers'
+currents added up to 3.2557 uW against 3.2561 uW at the `xadc` VDD pin measured by a top-level
+`.probe`, and saving the device vectors left every waveform unchanged to the last digit.
