@@ -119,8 +119,8 @@ def deck(header, netlist, folder, vdd, vref, first_frame, devices=()):
         minus += [minus[-1], 0.75 - level / 2]
     stop = first_frame + FRAME * (len(levels) + 1) + 20e-9
 
-    written = " ".join(f"v({node})" for node in TIMING_NODES) + " " + " ".join(f"v(d{bit})" for bit in range(9, -1, -1)) \
-        + " i(vsupply) i(vreference) i(vcomparator)"
+    written = " ".join([f"v({node})" for node in TIMING_NODES] + [f"v(d{bit})" for bit in range(9, -1, -1)]
+                       + ["i(vsupply)", "i(vreference)", "i(vcomparator)"])
     saved = written + "".join(f"\n+ @{name}[id] @{name}[vds]" for _, name, _ in devices)
     if devices:
         written += " " + " ".join(BLOCK_CURRENTS.values())
