@@ -13,6 +13,7 @@ TESTBENCH = ROOT / "flow/tb_sar_gates.sv"
 SCOPE = "tb_sar_gates/dut"
 BITS = 10
 TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+SKEWED = {"sf": "tt", "fs": "tt"}
 LIBERTY_NAME = re.compile(r"sky130_fd_sc_hd__([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)\.lib")
 
 
@@ -178,9 +179,13 @@ def nearest_liberty(process, temperature, voltage, names):
 
 
 def corner_liberty(process, temperature, voltage):
-    """The kit's Liberty nearest to a corner, by nearest_liberty."""
+    """The kit's Liberty nearest to a corner, by nearest_liberty.
+
+    The kit characterises its standard cells at tt, ss and ff only, so a skewed corner (sf, fs)
+    prices the logic at the typical Liberty nearest to it, and the printed name shows that.
+    """
     names = sorted(path.name for path in pdk_file("lib").glob("*.lib"))
-    return nearest_liberty(process, temperature, voltage, names)
+    return nearest_liberty(SKEWED.get(process, process), temperature, voltage, names)
 
 
 def logic_power_uw(decisions, folder, flow=FLOW, span=None, liberty=TYPICAL_LIBERTY):

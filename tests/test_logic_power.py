@@ -85,6 +85,13 @@ def test_process_without_a_liberty_fails():
         nearest_liberty("tt", 27, 1.80, [])
 
 
+def test_skewed_corners_take_the_nearest_typical_liberty():
+    assert corner_liberty("sf", -40, 1.62) == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert corner_liberty("fs", 125, 1.98) == "sky130_fd_sc_hd__tt_100C_1v80.lib"
+    with pytest.raises(RuntimeError):
+        corner_liberty("nokit", 27, 1.80)
+
+
 def test_liberty_names():
     assert liberty_corner("sky130_fd_sc_hd__tt_025C_1v80.lib") == ("tt", 25.0, 1.8)
     assert liberty_corner("sky130_fd_sc_hd__ss_n40C_1v28.lib") == ("ss", -40.0, 1.28)
