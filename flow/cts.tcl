@@ -2,7 +2,7 @@
 
 set block [ord::get_db_block]
 
-# Each gate drives its two to ten flops itself. A tree behind a gate would add
+# Each gate drives its three to twelve flops itself. A tree behind a gate would add
 # about 0.5 ns to the output budget at the slow corner, and clock power every cycle.
 set gated {}
 foreach inst [$block getInsts] {
@@ -14,12 +14,13 @@ foreach inst [$block getInsts] {
     lappend gated [$clock getName]
   }
 }
-if { [llength $gated] != 10 } { error "expected 10 gated clocks, found [llength $gated]" }
+# phases, three bank groups, output register
+if { [llength $gated] != 5 } { error "expected 5 gated clocks, found [llength $gated]" }
 
-# One clkbuf_4 drives the 19 sinks of clk (the ten gates and nine flops, about 70 fF),
-# where the tree builder put two trees of seven clkbuf_8 and a third of the register's
-# power. We keep one buffer rather than none so that this net's charge stays in the
-# register's own power figure. A clkbuf_2 would give a 0.6 ns edge at the slow corner.
+# One clkbuf_4 drives the 9 sinks of clk (the five gates and the four counter flops).
+# The tree builder would put a tree of clkbuf_8 here, which took a third of the
+# register's power when it had 19 sinks. We keep one buffer rather than none so that
+# this net's charge stays in the register's own power figure.
 insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_4 -net clk -buffer_name clock_buffer -net_name clock
 set_cts_config -skip_nets [concat clk $gated]
 
