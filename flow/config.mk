@@ -28,3 +28,6 @@ export SYNTH_HIER_SEPARATOR = _
 # Outputs leave straight from their flops, to keep within 2.5 ns of the clock.
 export BUFFER_PORTS_ARGS = -inputs
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/cts.tcl
+# The area script gives smaller decodes, which toggle less. Every path but the
+# outputs and comp_q has most of a clock period to spare.
+export ABC_AREA = 1
