@@ -110,8 +110,8 @@ FRAMES = [[1, 0, 1, 1, 0, 0, 1, 0, 1, 1], [0, 1, 1, 0, 1, 0, 0, 1, 1, 0], [1, 1,
 def test_routed_logic_power(tmp_path):
     routed(FLOW)
     power = logic_power_uw(FRAMES, tmp_path)
-    # 37 flops, 10 clock gates and one clock buffer at 32 MHz: about 50 uW
-    assert 30 < power < 75
+    # 37 flops, 5 clock gates and one clock buffer at 32 MHz: about 41 uW
+    assert 30 < power < 60
 
 
 def test_bad_decisions_fail(tmp_path):
