@@ -1,10 +1,10 @@
 // SAR register for the monotonic-switching converter. In each frame of 16 clocks
 // the arrays return to VREF in cycle 0, the inputs are tracked in cycles 1 to 5,
-// and the comparator decides once in each of cycles 6 to 15, MSB first. Only the
-// Gray-coded cycle counter sees every clock. The reset release, the phases, the
-// banks (three to a gate) and the output register sit behind clock gates that open
-// only at the edges where they can change, and the code is held on data for the
-// whole next frame, with valid high in its cycle 0.
+// and the comparator decides once in each of cycles 6 to 15, MSB first. Of the
+// flops, only the four of the Gray-coded cycle counter see every clock. The reset
+// release, the phases, the banks (three to a gate) and the output register sit
+// behind clock gates that open only at the edges where they can change, and the
+// code is held on data for the whole next frame, with valid high in its cycle 0.
 
 module sar_logic (
     input  logic       clk,
