@@ -13,11 +13,11 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # small die
-# The die's width must keep the last met4 VSS stripe clear of the met3 pins on the
-# right edge. At 35% the die was 71.2 um wide, the stripe's via stacks sat 0.2 um
+# The die's width must keep the met4 stripes clear of the met3 pins on the right
+# edge. At 35% the die was 71.2 um wide, the last VSS stripe's via stacks sat 0.2 um
 # from the pins' metal, and the router spent ten minutes on three spacing violations
-# there. At 33% it is 73.3 um wide.
-export CORE_UTILIZATION = 33
+# there. At 30% the die is 76.8 um wide and that stripe is 6 um from the pins.
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
 # repair at both ends of the supply and temperature range
