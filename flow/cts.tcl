@@ -6,7 +6,7 @@ set block [ord::get_db_block]
 # about 0.5 ns to the output budget at the slow corner, and clock power every cycle.
 # Only a gate with more than eight flops (the output register's) is sized up to
 # dlclkp_4. The phase and bank gates keep their mapped dlclkp_1, which draws about
-# 0.4 uW less and still brings the bank drives out 0.4 ns inside the budget.
+# 0.4 uW less and still leaves the bank drives 0.37 ns inside the budget.
 set gated {}
 foreach inst [$block getInsts] {
   if { [string match sky130_fd_sc_hd__dlclkp* [[$inst getMaster] getName]] } {
@@ -21,10 +21,10 @@ foreach inst [$block getInsts] {
 if { [llength $gated] != 5 } { error "expected 5 gated clocks, found [llength $gated]" }
 
 # One clkbuf_2 drives the 9 sinks of clk (the five gates and the four counter flops,
-# about 40 fF), with a 0.34 ns edge at the slow corner. The tree builder would put a
+# about 40 fF), with a 0.36 ns edge at the slow corner. The tree builder would put a
 # tree of clkbuf_8 here, which took a third of the register's power when it had 19
 # sinks. We keep one buffer rather than none so that this net's charge stays in the
-# register's own power figure. A clkbuf_4 gives a 0.20 ns edge for 0.6 uW more.
+# register's own power figure. A clkbuf_4 gives a 0.21 ns edge for 0.9 uW more.
 insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_2 -net clk -buffer_name clock_buffer -net_name clock
 set_cts_config -skip_nets [concat clk $gated]
 
