@@ -438,6 +438,78 @@ before and after the change. In scratch flows of the same day a single clkbuf_8 
 and +0.649 ns, and a clkbuf_2 gave 48.9 uW and +0.295 ns with a 0.59 ns clock edge at
 ss_100C_1v60.
 
+**After the clock-tree fix, 35 of the register's 49.5 uW was in cells that saw every clock.**
+They were the clock buffer, nine flops (the counter, sample, compare, valid and the two release
+flops) and the ten clock gates. Now the clock buffer, the four counter flops and five gates do,
+about 20 uW. The counter is Gray-coded, so one of its flops toggles per clock. The release flops
+sit behind the output register's gate, which stays open while reset_n is low. Sample, compare
+and valid share one gate that opens at the edges leaving cycles 15, 0 and 5. The banks go three
+to a gate, and a bank holds its drives through the other two banks' decisions. Each step below
+was routed and adds to the one above it. No row had a route violation, a drive pulse or a
+failure in the RTL bench or the gate-level run.
+
+| Step | Logic power at typical | Setup slack, ss_100C_1v60 | Hold slack, ff_n40C_1v95 | Latest output, ss_100C_1v60 |
+|---|---|---|---|---|
+| One clkbuf_4 (84781fe) | 49.5 uW | +0.507 ns | +0.120 ns | 1.89 ns |
+| Gray-coded counter | 48.4 uW | +0.512 ns | +0.119 ns | 1.89 ns |
+| Release flops behind the output register's gate | 45.6 uW | +0.498 ns | +0.119 ns | 1.90 ns |
+| One gate for sample, compare and valid | 44.2 uW | +0.467 ns | +0.132 ns | 1.93 ns |
+| Banks three to a gate | 43.9 uW | +0.584 ns | +0.111 ns | 1.82 ns |
+| Phase and bank gates kept at dlclkp_1 | 42.3 uW | +0.512 ns | +0.186 ns | 1.89 ns |
+| ABC area script | 41.4 uW | +0.544 ns | +0.103 ns | 1.86 ns |
+| One clkbuf_2 on clk (15614b2) | 40.8 uW | +0.457 ns | +0.104 ns | 1.94 ns |
+| Die at 30% utilization (06565f3) | 41.5 uW | +0.369 ns | +0.100 ns | 2.03 ns |
+
+The latest output is taken with the 5% derate, against 2.4 ns (the 2.5 ns budget less the
+clock uncertainty). Power is from `make flow` and then `python3 -m sundial.logic_power`. Slack
+is from sta with `flow/timing.tcl` at each Liberty corner, the latest output from sta's checks
+to the output ports with the same derate, and pulses from the same 24-frame gate-level run as
+`sar_flow`. The first row is `make flow` on 84781fe, the next
+six are scratch copies of it with each step applied, and the last two are `make flow` on the
+commits named, all of 2026-12-20. `signoff sim signoff/adc.toml sar_flow --corner tt_27C_1v80
+--samples 0` on 06565f3 gave the same slack, no route violations and no drive pulses. On the
+same commit the converter bench at tt_27C_1v80 reads 41.0 uW of logic power on its own
+decisions, 95.3 uW in all, and a line error of 0.43 LSB.
+
+Alone, the Gray counter saved 1.1 uW. With the phase gate in place it saved 2.3 uW, since a
+binary counter there read 46.5 uW against 44.2 uW. A clkbuf_2 without the area script read
+41.7 uW. Note that synthesis alone can move this register by about 2 uW. The design of 15614b2
+with its Gray functions written another, equal way and its blocks in another order read
+42.9 uW, so steps under 1 uW are within that spread.
+
+**The flow took ten minutes after these steps, and `sar_flow` ran past its 15-minute limit.**
+On cf6752c `make flow` took 706 s against 133 s on 84781fe, and the `sar_flow` bench of the same
+tree, run beside another flow, had not finished after 15 minutes (2026-12-20). The die came out
+71.2 um wide at 35% utilization, so the last met4 VSS stripe ended 1.2 um inside the right edge,
+and the via stacks that join it to the rails sat 0.2 um from the met3 pins there. The detailed
+router then spent about 30 iterations on three met3 spacing violations between those pins and
+VSS. The met4 stripes of VDD and VSS alternate every 13.6 um, so a die of about 70 to 72 um,
+or 13.6 um more or less, meets one at its right edge. At 30% the die is 76.8 um wide, the
+nearest stripe ends 6 um inside the pins, and the flow takes about three minutes. The logic
+can shrink or grow by about a tenth before the die meets a stripe again. Scratch flows at 33,
+38 and 40% also routed in under three minutes, at 41.3, 41.2 and 41.2 uW, but their dies
+(73.3, 68.4 and 66.7 um) sit within 3.5 um of a width that meets a stripe.
+
+**Banks three to a gate first drew 1.5 uW more than a gate for each bank.** Each bank chose
+between comp_q and its own drives on its own decision, so synthesis built a decode and two
+muxes into every bank, and the counter's low bit fed 20 gates. On top of the phase gate it
+read 45.7 uW against 44.2 uW (scratch flow, 2026-12-20). The banks now share the set values of
+the old design (comp_q, and its complement, each with clear low) and take them at their
+decision or at the clear, which read 43.9 uW. `flow/cts.tcl` still sized every gate with three
+or more flops up to dlclkp_4, which cost about 0.4 uW a gate. Only the output register's gate,
+with twelve flops, is sized up now.
+
+**A Gray counter written as a one-bit toggle cost 4.8 uW.** The next code was first written as
+the code with the bit that its parity picks inverted. Synthesis then took each counter bit as a
+flop with an enable and built a feedback mux for it, and the design of 15614b2 with that
+change read 45.6 uW against 40.8 uW (scratch flow, 2026-12-20). The next code is now the Gray code of
+the cycle number plus one.
+
+**A Johnson counter cost 2.8 uW more than the Gray counter.** Its eight flops see every clock,
+and their two-input decodes did not pay for the four extra flops. The design of 15614b2 with a
+Johnson counter in place of the Gray counter read 43.6 uW against 40.8 uW, with setup slack of
++0.367 ns and the latest output at 2.03 ns (scratch flow, 2026-12-20). The counter stays Gray.
+
 ## Power-up
 
 **Top plates lifted to 3.0 V when VREF ramped with the inputs present.** In reset SAMPLE is low
