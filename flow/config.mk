@@ -13,7 +13,11 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # small die
-export CORE_UTILIZATION = 35
+# The die's width must keep the met4 stripes clear of the met3 pins on the right
+# edge. At 35% the die was 71.2 um wide, the last VSS stripe's via stacks sat 0.2 um
+# from the pins' metal, and the router spent ten minutes on three spacing violations
+# there. At 30% the die is 76.8 um wide and that stripe is 6 um from the pins.
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
 # repair at both ends of the supply and temperature range
@@ -28,3 +32,6 @@ export SYNTH_HIER_SEPARATOR = _
 # Outputs leave straight from their flops, to keep within 2.5 ns of the clock.
 export BUFFER_PORTS_ARGS = -inputs
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/cts.tcl
+# The area script gives smaller decodes, which toggle less. Every path but the
+# outputs and comp_q has most of a clock period to spare.
+export ABC_AREA = 1
