@@ -76,6 +76,13 @@ SAMPLE is low, every bank is at VREF and both top plates are clamped to VSS, so 
 ramp in either order with the inputs present. The first conversion starts at the second rising
 edge after release.
 
+One frame of the converter bench at tt_27C_1v80, from the sign-off run named with the table of
+figures below (`scripts/timing_diagram.py`, frame 4 of the bench), shows the order. Bank 8 of the P
+array falls after the MSB decision, and both top plates then step down together through the
+conversion and return to the held input in cycle 0.
+
+![One conversion frame](datasheet_timing.png)
+
 ## Performance
 
 Every row below is a row of the specification or of the project. Each figure names its source:
@@ -129,27 +136,24 @@ Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on 
 ## Power
 
 In the sign-off run named above the table of figures, at tt_27C_1v80 and 2 MS/s the converter
-draws 103.3 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
-transistors with the drawn cells extracted, is 54.3 uW (VDD 41.8 uW, VREF 12.5 uW), averaged
-over the converter bench's eight conversions. The logic's part is 49.0 uW, from the routed
-netlist simulated at gate level with the same conversions' decisions and OpenSTA's power at the
-typical Liberty (tt_025C_1v80) with the flow's parasitics. The reference delivers 4.18 pC a
-conversion at typical.
+draws POWER_TT uW, against the specification's 150 uW. The analog part, from VDD and VREF on
+transistors with the drawn cells extracted, is ANALOG_TT uW, averaged over the converter bench's
+eight conversions. The logic's part is LOGIC_TT uW, from the routed netlist simulated at gate level
+with the same conversions' decisions and OpenSTA's power with the flow's parasitics.
 
-The comparator, its SR latch and the clock gate take their supply from VDD_COMP. The converter
-bench feeds that pin from its VDD supply through a 0 V source of its own and prints its power as
-`comparator_power_uw`, which is part of the VDD figure.
+The power is split by block in the converter bench itself. The comparator, its SR latch and the
+clock gate take their supply from VDD_COMP, which the bench feeds from its VDD supply through a
+0 V source of its own. The samplers (with the top clamp) and the bank drivers share VDD inside
+`sar_adc`, so the bench adds up the drain currents of the transistors whose drain or source is on
+VDD, block by block, and checks that the parts close on the total within 0.05 uW. The reference
+power is the VREF source's. The logic is priced at the kit's Liberty nearest to the corner (same
+process, then nearest temperature, then nearest voltage), whose name the bench prints. Its
+activity comes from the typical delay file at every corner, because the flow writes no other.
 
-| Corner | Comparator, latch, gate (uW) | Rest of VDD (uW) | VREF (uW) | Analog (uW) | With logic (uW) |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 38.5 | 3.3 | 12.5 | 54.3 | 103.3 |
-| ss_n40C_1v62 | 30.1 | 2.7 | 15.0 | 47.8 | 96.8 |
-| ss_125C_1v62 | 33.2 | 2.8 | 15.0 | 51.0 | 100.0 |
-| ff_125C_1v98 | 58.5 | 4.6 | 10.5 | 73.5 | 122.3 |
+<!-- power: begin -->
+<!-- power: end -->
 
-The logic's part is taken at the typical Liberty at every corner, because the kit's slow and
-fast Liberty are not at the converter's corners, so the totals at the other corners are
-estimates. At ff_125C_1v98 the analog part meets the project's 75 uW row by 1.5 uW. The
+At ff_125C_1v98 the analog part meets the project's 75 uW row by ANALOG_MARGIN uW. The
 comparator's tail stops once either side has decided, so most of its charge is the integrating
 nodes' rise to the decision.
 
