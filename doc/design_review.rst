@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it and reported only faults that they could show. A second review
 of the plan added cases R1 to R3. The first converter on transistors was then read as netlists
 and waveforms, which gave DR11 to DR15, and a second reading of the updated plan gave DR16 to
-DR20. A review of the complete converter, with its model and routed logic, gave DR21 to DR24.
+DR20. A review of the complete converter, with its model and routed logic, gave DR21 to DR27.
 The table keeps each failing case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
@@ -241,10 +241,15 @@ The table keeps each failing case, its severity, the fix and the test or run tha
    * - DR23
      - The register's clock tree takes 32 of its 74 uW, which leaves 9.4 uW on the 150 uW row.
      - serious
-     - One clkbuf_4 drives the 19 sinks of the root clock and the tree builder skips it. The
-       output flops keep dfrtp_1, and the clock is propagated ahead of repair. The logic draws
-       49.5 uW at typical (``python3 -m sundial.logic_power``, 2026-12-20), and the converter's
-       total is 103.3 uW (clean-clone CI run, 2026-12-20).
+     - One clock buffer drives the root clock's sinks and the tree builder skips it. The
+       output flops keep dfrtp_1, and the clock is propagated ahead of repair. That took the
+       logic to 49.5 uW at typical. Then only a Gray-coded counter was left on every clock: the
+       release flops share the output register's gate, sample, compare and valid share one gate,
+       the banks go three to a gate, and the phase and bank gates keep dlclkp_1 behind one
+       clkbuf_2 (steps and figures in the design failures, SAR logic). The logic draws 41.5 uW
+       at typical (``python3 -m sundial.logic_power``) and 41.0 uW with the converter's own
+       decisions, and the converter's total is 95.3 uW (clean-clone CI run of 2026-12-20 on
+       74e76d7).
      - ``converter.power_uw`` at typical with ``logic_power_uw``. ``flow_violations``,
        ``flow_setup_slack``, ``flow_hold_slack`` and ``bank_drive_pulse``.
    * - DR24
@@ -259,3 +264,40 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        power is 73.5 uW (clean-clone CI run, 2026-12-20).
      - ``analog_power_hot`` (project row, at most 75 uW at ff_125C_1v98) and
        ``converter.comparator_power_uw``.
+   * - DR25
+     - Model and transistor codes agree to exactly the 1 LSB limit at every corner, the model
+       always one code further from mid-scale (tt_27C_1v80: 48, 766 and 975 against 49, 765
+       and 974), so its gain is about 0.15% high.
+     - minor
+     - The model took the input for the held value. When SAMPLE falls, each switch's gate
+       overlap pulls its top plate down by an amount that grows with the input, so the held
+       difference is 0.99815 to 0.99877 of the input over the corners. The model now multiplies
+       the input by that ratio, read from its own hold run (the droop deck just after sampling).
+       The codes are equal at all eight levels at three corners and at seven at ff_125C_1v98
+       (clean-clone CI run of 2026-12-20 on 74e76d7).
+     - ``model_agreement`` (``converter.model_error_lsb``, 0, 0, 0 and 1 LSB) with the level
+       table and ``model_sampling_gain`` that the converter bench prints. Known-answer tests of
+       the gain's read and of its effect on the codes and the tone (``tests/test_blocks.py``,
+       ``tests/test_model.py``).
+   * - DR26
+     - The datasheet adds the typical logic power to every corner's analog power, while the
+       same activity costs more at the fast Liberty and less at the slow one.
+     - minor
+     - The converter bench prices the logic at the kit's Liberty nearest to the corner (same
+       process, then nearest temperature, then nearest voltage) and prints its name. It also
+       splits VDD by block from the drain currents of the transistors on VDD, closing on the
+       total within 0.05 uW. With the register at its floor (DR23) the logic is 41.0 uW at
+       tt_025C_1v80, 30.7 and 32.8 uW at the two ss Liberty and 53.0 uW at ff_100C_1v95, and a
+       hot fast part draws 126.5 uW (clean-clone CI run of 2026-12-20 on 74e76d7).
+     - The datasheet's table of power by block at every corner, written by
+       ``scripts/datasheet_plots.py`` from the sign-off run, and its timing diagram of one frame
+       (``scripts/timing_diagram.py``). Known-answer tests of the Liberty choice and of the split.
+   * - DR27
+     - The model's Python imports in a circle through the converter bench, which held the ngspice
+       runner, the run settings and the frame timing.
+     - minor
+     - These live in ``sundial/simulation.py``, which imports nothing of the package. The
+       block runs and the sampler bench import it, the model imports them, and the benches sit
+       above the model.
+     - ``tests/test_imports.py`` (no circle in the package's import graph, with a planted
+       circle that it must find).

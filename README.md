@@ -28,11 +28,9 @@ are schematics.
 ## Results
 
 The datasheet (`doc/datasheet.md`) holds every figure at every corner. The main ones below come
-from the clean-clone CI run of 2026-12-20 on commit 77d3a1c. Its `signoff/adc.toml` caught its
-three planted faults and ended in SIGNOFF FAIL only because the model's INL, met in an earlier
-run and taken off the pending list, was missed again with the comparator's new draws. It is back
-on the list, and every other row that failed was on it. `signoff/comparator.toml` ended in
-SIGNOFF PASS with its layout fault caught. Worst values are over
+from the clean-clone CI run of 2026-12-20 on commit 74e76d7. Its `signoff/adc.toml` caught its
+three planted faults and ended in SIGNOFF OPEN, with every row that failed on the pending list.
+`signoff/comparator.toml` ended in SIGNOFF PASS with its layout fault caught. Worst values are over
 the four locked corners (tt_27C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the
 comparator, over common modes of 0, 0.25, 0.5 and 0.75 V. "Extracted" is a bench of the drawn
 cells alone, from their extracted netlists. "Mixed" is a bench of schematic cells that also
@@ -54,8 +52,9 @@ the Python model fed by block runs at the same corner and mismatch sample.
 | Converter, largest distance from the fitted line | at most 1 LSB at typical, 2 LSB | 0.43 LSB | tt_27C_1v80 | mixed |
 | Converter with mismatch, three seeds | at most 2 LSB | 0.45 LSB | tt_27C_1v80 | mixed |
 | Converter offset and gain error, untrimmed | reported | -0.11 to -0.06 LSB, 0.49 to 0.74% | all corners | mixed |
-| Model and transistor codes on the eight levels | within 1 LSB | 1 LSB | every corner | model and mixed |
-| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 103.3 uW (54.3 analog, of it 38.5 comparator, 49.0 logic) | tt_27C_1v80 | mixed and routed |
+| Model and transistor codes on the eight levels | within 1 LSB | 0 LSB at three corners, 1 LSB at one level of eight | ff_125C_1v98 | model and mixed |
+| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 95.3 uW (54.3 analog, of it 38.5 comparator, 41.0 logic) | tt_27C_1v80 | mixed and routed |
+| The same at the fast hot corner, logic at ff_100C_1v95 | reported | 126.5 uW (73.5 analog, 53.0 logic) | ff_125C_1v98 | mixed and routed |
 | Analog power at the fast hot corner | at most 75 uW | 73.5 uW | ff_125C_1v98 | mixed |
 | Model DNL, worst of 100 draws, three seeds | at most 0.8 LSB | 1.25 LSB, missed | tt_27C_1v80, seed 3 | model |
 | Model INL, the same | at most 1.0 LSB | 1.17 LSB, missed | tt_27C_1v80, seed 3 | model |
@@ -67,7 +66,7 @@ the Python model fed by block runs at the same corner and mismatch sample.
 | Start-up and mid-conversion reset, largest device voltage over VDD | at most 1.05 | 1.043 | ff_125C_1v98 | mixed |
 | Top plate above the input while the arrays reset and track | at most 10 mV | 5.3 mV | ff_125C_1v98 | mixed |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | RTL |
-| Routed logic: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, +0.507 ns, +0.120 ns | slow and fast Liberty | routed |
+| Routed logic: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, +0.369 ns, +0.100 ns | slow and fast Liberty | routed |
 | Pulses on the bank drives, routed netlist with its delays | 0 | 0 | 24 random frames | routed |
 
 Each block's short bench was also run at eleven crossed corners (`make crossed`), recorded in
@@ -92,7 +91,7 @@ met only once the shift rows are.
 | `rtl/` | the SAR register (`sar_logic.sv`), its co-simulation top and its testbench |
 | `benches/` | ngspice decks and bench commands, run by `signoff` |
 | `layout/` | the Magic script that draws the comparator, SR latch and clock gate |
-| `sundial/` | Python product code: the converter's model (`model.py`) and its block runs (`blocks.py`), the converter, start-up and sampler-linearity benches, the routed logic's power, and the reduction of codes to line fit, DNL, INL, SNDR, SFDR and THD (`linearity.py`) |
+| `sundial/` | Python product code: the ngspice runner, run settings and frame timing (`simulation.py`), the converter's model (`model.py`) and its block runs (`blocks.py`), the converter, start-up and sampler-linearity benches, the routed logic's power at the corner's Liberty, and the reduction of codes to line fit, DNL, INL, SNDR, SFDR and THD (`linearity.py`) |
 | `flow/` | the OpenROAD flow's settings, constraints and gate-level testbench for the SAR register |
 | `scripts/` | netlisting, the co-simulation build, the flow, the crossed-corner table and the datasheet's plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
@@ -119,5 +118,5 @@ Run the tests:
 
 `make check` runs the whole sign-off on every configuration in `signoff/` (`signoff/adc.toml`
 and `signoff/comparator.toml`), as CI does in `.ci/run`. `make plots RUN="..."` then writes the
-datasheet's plots and its table of figures from that run. `make crossed`, `make scurve` and
+datasheet's plots, its timing diagram and its tables of figures and of power from that run. `make crossed`, `make scurve` and
 `make layout-png` are longer runs or generators kept outside CI.

@@ -93,7 +93,7 @@ also holds the drawn cells as extracted. The worst value over each row's common 
 mismatch samples is given at each corner.
 
 <!-- figures: begin -->
-Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 77d3a1c. Each corner's figure is the worst over its common modes and samples.
+Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 74e76d7. Each corner's figure is the worst over its common modes and samples.
 
 | Figure | Unit | Limit | tt_27C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Verdict | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -105,17 +105,17 @@ Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on 
 | as converter_corners, with device mismatch, three fixed seeds (`converter.line_error_lsb`) | LSB | at most 2 (each of 3 samples) | 0.4509 | - | - | - | met | schematic, comparator extracted |
 | untrimmed offset of the fitted line, reported (`converter.offset_lsb`) | LSB | reported, stretch | -0.1094 | -0.0629 | -0.0629 | -0.0666 | reported | schematic, comparator extracted |
 | untrimmed gain error of the fitted line, reported (`converter.gain_error_pct`) | % | reported, stretch | 0.5771 | 0.4869 | 0.4869 | 0.737 | reported | schematic, comparator extracted |
-| largest difference between model and transistor codes on the eight DC levels (`converter.model_error_lsb`) | LSB | at most 1 | 1 | 1 | 1 | 1 | met | schematic, comparator extracted |
-| supply and reference power on transistors plus logic power from the routed netlist (`converter.power_uw`) | uW | at most 150 | 103.3 | - | - | - | met | schematic, comparator extracted |
+| largest difference between model and transistor codes on the eight DC levels (`converter.model_error_lsb`) | LSB | at most 1 | 0 | 0 | 0 | 1 | met | schematic, comparator extracted |
+| supply and reference power on transistors plus logic power from the routed netlist (`converter.power_uw`) | uW | at most 150 | 95.32 | - | - | - | met | schematic, comparator extracted |
 | largest DNL over the model's mismatch draws (`model.dnl_lsb`) | LSB | at most 0.8 (each of 3 samples) | 1.245 | 1.214 | 1.178 | 1.118 | missed | model |
 | largest INL over the model's mismatch draws (`model.inl_lsb`) | LSB | at most 1 (each of 3 samples) | 1.169 | 1.147 | 1.084 | 1.016 | missed | model |
-| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 56 (each of 3 samples) | 60.28 | 59.64 | 59.86 | 59.2 | met | model |
-| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 58.5 (each of 3 samples), stretch | 60.28 | 59.64 | 59.86 | 59.2 | met (stretch) | model |
+| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 56 (each of 3 samples) | 60.26 | 59.68 | 59.83 | 59.21 | met | model |
+| lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 58.5 (each of 3 samples), stretch | 60.26 | 59.68 | 59.83 | 59.21 | met (stretch) | model |
 | mismatches of the self-checking bench against its model (`sar_logic.failures`) |  | at most 0 | 0 | - | - | - | met | RTL |
 | outputs unknown after reset, in Icarus (`sar_logic.unknown_outputs`) |  | at most 0 | 0 | - | - | - | met | RTL |
 | routing and antenna violations of the routed logic (`sar_flow.violations`) |  | at most 0 | 0 | - | - | - | met | routed netlist |
-| worst setup slack at the slow and the fast corner, 5% derate, 32 MHz (`sar_flow.setup_slack_ns`) | ns | at least 0 | 0.5071 | - | - | - | met | routed netlist |
-| worst hold slack at the slow and the fast corner, 5% derate (`sar_flow.hold_slack_ns`) | ns | at least 0 | 0.1198 | - | - | - | met | routed netlist |
+| worst setup slack at the slow and the fast corner, 5% derate, 32 MHz (`sar_flow.setup_slack_ns`) | ns | at least 0 | 0.3686 | - | - | - | met | routed netlist |
+| worst hold slack at the slow and the fast corner, 5% derate (`sar_flow.hold_slack_ns`) | ns | at least 0 | 0.1002 | - | - | - | met | routed netlist |
 | largest voltage across two terminals of any sampler or clamp device, or from a comparator input gate to its source, drain or body, over the corner's VDD, while VDD and then VREF ramp with full-scale inputs present and while a conversion is cut short by reset (`startup.stress_ratio`) |  | at most 1.05 | 1.033 | 1.04 | 1.035 | 1.043 | met | schematic, comparator extracted |
 | THD of the held differential values of both samplers on their loads, coherent -0.5 dBFS tone near Nyquist through 200 ohm, frame timing (`sampler_linearity.thd_dbc`) | dBc | at most -70 | -92.38 | -71.39 | -77.48 | -79.64 | met | schematic, comparator extracted |
 | largest voltage across any two terminals of any switch device, over the corner's VDD, alternating full-scale inputs (`sampler.stress_ratio`) |  | at most 1.05 | 1.036 | 1.04 | 1.034 | 1.038 | met | schematic, comparator extracted |
@@ -136,10 +136,12 @@ Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on 
 ## Power
 
 In the sign-off run named above the table of figures, at tt_27C_1v80 and 2 MS/s the converter
-draws POWER_TT uW, against the specification's 150 uW. The analog part, from VDD and VREF on
-transistors with the drawn cells extracted, is ANALOG_TT uW, averaged over the converter bench's
-eight conversions. The logic's part is LOGIC_TT uW, from the routed netlist simulated at gate level
-with the same conversions' decisions and OpenSTA's power with the flow's parasitics.
+draws 95.3 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
+transistors with the drawn cells extracted, is 54.3 uW (VDD 41.8 uW, VREF 12.5 uW), averaged
+over the converter bench's eight conversions. The logic's part is 41.0 uW, from the routed
+netlist simulated at gate level with the same conversions' decisions and OpenSTA's power with
+the flow's parasitics. A hot fast part (ff_125C_1v98) draws 126.5 uW, of which 53.0 uW is
+logic.
 
 The power is split by block in the converter bench itself. The comparator, its SR latch and the
 clock gate take their supply from VDD_COMP, which the bench feeds from its VDD supply through a
@@ -151,9 +153,17 @@ process, then nearest temperature, then nearest voltage), whose name the bench p
 activity comes from the typical delay file at every corner, because the flow writes no other.
 
 <!-- power: begin -->
+Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 74e76d7. Each figure is averaged over the converter bench's eight conversions at 2 MS/s.
+
+| Corner | Comparator, latch, gate (uW) | Samplers and clamp (uW) | Bank drivers (uW) | VREF (uW) | Logic (uW) | Logic Liberty | Total (uW) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 38.5 | 2.0 | 1.3 | 12.5 | 41.0 | sky130_fd_sc_hd__tt_025C_1v80 | 95.3 |
+| ss_n40C_1v62 | 30.1 | 1.7 | 1.0 | 15.0 | 30.7 | sky130_fd_sc_hd__ss_n40C_1v60 | 78.6 |
+| ss_125C_1v62 | 33.2 | 1.8 | 1.1 | 15.0 | 32.8 | sky130_fd_sc_hd__ss_100C_1v60 | 83.8 |
+| ff_125C_1v98 | 58.5 | 2.8 | 1.8 | 10.5 | 53.0 | sky130_fd_sc_hd__ff_100C_1v95 | 126.5 |
 <!-- power: end -->
 
-At ff_125C_1v98 the analog part meets the project's 75 uW row by ANALOG_MARGIN uW. The
+At ff_125C_1v98 the analog part meets the project's 75 uW row by 1.5 uW (73.5 uW). The
 comparator's tail stops once either side has decided, so most of its charge is the integrating
 nodes' rise to the decision.
 
@@ -173,8 +183,9 @@ SNDR:
 
 ![Model spectrum](datasheet_spectrum.png)
 
-The plots and the table of figures are made by `scripts/datasheet_plots.py` (`make plots
-RUN=...`) from the sign-off run named above the table.
+The plots and the tables of figures and of power are made by `scripts/datasheet_plots.py`, and
+the timing diagram by `scripts/timing_diagram.py` (both by `make plots RUN=...`), from the
+sign-off run named above the table.
 
 ## Layout
 
@@ -184,8 +195,8 @@ pass the kit's DRC and LVS in `signoff/comparator.toml`, and every comparator fi
 from their extracted netlist. In the sign-off run of `signoff/comparator.toml` that came with
 the table's run, the comparator is 2527 um2, the SR latch 120 um2 and the clock gate 62 um2. The
 sampler, the clamp, the arrays and their drivers are schematics with estimated wire loads, and
-the register is routed on sky130_fd_sc_hd in a 66 um by 66 um die with no routing or antenna
-violation.
+the register is routed on sky130_fd_sc_hd in a 76.8 um by 76.8 um die (30% utilization, the
+table's run) with no routing or antenna violation.
 
 ![Comparator layout](comparator_layout.png)
 

@@ -682,3 +682,14 @@ sky130 inverter at ff_125C_1v98 the charge drawn from VDD came out 1.9% high. In
 the converter deck's first 1.4 us at tt_27C_1v80 (2026-12-20), the samplers' and bank drivers'
 currents added up to 3.2557 uW against 3.2561 uW at the `xadc` VDD pin measured by a top-level
 `.probe`, and saving the device vectors left every waveform unchanged to the last digit.
+
+**The clean-clone CI took 31.1 minutes and 205 CPU-minutes.** That is over both aims (30 minutes
+on 8 cores, 180 CPU-minutes), against 29.6 minutes and 184 CPU-minutes for the run before
+(`bash .ci/run` in a clean clone of 74e76d7 with an empty HOME, 2026-12-20, timed by
+`/usr/bin/time`). Every bench took about a tenth longer than in that run, the converter runs 68.6
+against 61 CPU-minutes, and the machine's own speed moved as much: the converter deck of that run
+took 5.5 minutes alone an hour later, where the same deck took 3.7 minutes two hours earlier. The
+device currents that the converter bench now saves for its power split cost 3% of its time (339
+against 328 s for the same deck without them, run side by side). Nothing was cut in this change.
+The bench time is cut next, before any more of the core is drawn.
+
