@@ -687,9 +687,10 @@ currents added up to 3.2557 uW against 3.2561 uW at the `xadc` VDD pin measured 
 on 8 cores, 180 CPU-minutes), against 29.6 minutes and 184 CPU-minutes for the run before
 (`bash .ci/run` in a clean clone of 74e76d7 with an empty HOME, 2026-12-20, timed by
 `/usr/bin/time`). Every bench took about a tenth longer than in that run, the converter runs 68.6
-against 61 CPU-minutes, and the machine's own speed moved as much: the converter deck of that run
-took 5.5 minutes alone an hour later, where the same deck took 3.7 minutes two hours earlier. The
-device currents that the converter bench now saves for its power split cost 3% of its time (339
+against 61 CPU-minutes, and the machine's own speed moved as much. The converter's ngspice run at
+tt_27C_1v80 took 3.7 minutes beside other work at 20:10 (`signoff sim` on 84781fe, before the
+power split), while the deck of the CI run took 5.5 minutes with only one other run beside it at
+22:45. The device currents that the converter bench now saves for its power split cost 3% of its time (339
 against 328 s for the same deck without them, run side by side). Nothing was cut in this change.
 The bench time is cut next, before any more of the core is drawn.
 
