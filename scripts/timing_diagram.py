@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sundial.simulation import PERIOD  # noqa: E402
+from sundial.simulation import PERIOD, read_table  # noqa: E402
 
 # rows from top to bottom: label, columns, height
 ROWS = [("CLK", ["v(clk)"], 1), ("RST_N", ["v(rst_n)"], 1), ("SAMPLE", ["v(sample)"], 1),
@@ -32,20 +32,11 @@ def read_run(table):
     table = Path(table)
     if not table.is_file():
         fail(f"{table} is missing")
-    lines = table.read_text().splitlines()
-    if not lines:
-        fail(f"{table} is empty")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    run = read_table(table)
+    missing = [name for name in COLUMNS if name not in run]
     if missing:
         fail(f"{table} has no column {', '.join(missing)}")
-    try:
-        values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        fail(f"{table}: unreadable line ({error})")
-    if values.ndim != 2 or values.shape[1] != len(names) or values.shape[0] < 2:
-        fail(f"{table}: garbled table")
-    return {name: values[:, names.index(name)] for name in COLUMNS}
+    return {name: run[name] for name in COLUMNS}
 
 
 def rising(time, value, level):

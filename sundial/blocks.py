@@ -441,7 +441,8 @@ def sampling_gain(table):
     The switch's gate falls from the input plus VDD to ground when SAMPLE falls, so its
     overlap puts an input-dependent step on each top plate and the held difference comes
     out a little under the input. At a mismatch sample the two switches' own offset is
-    counted in this ratio as well, which moves it by well under 0.1%.
+    counted in this ratio as well, which moved it by at most 0.01% in the model's three
+    samples at each corner (clean-clone CI run of 74e76d7).
     """
     held, _ = droop_times()
     gain = (level_at(table, "v(topp)", held) - level_at(table, "v(topn)", held)) / HOLD_INPUT

@@ -155,8 +155,6 @@ rreset rst_src rst_n 50
 """
 
 
-
-
 def core_nodes(comparator_supply):
     """Bench nodes on the ports of sar_adc, in order."""
     return ["vdd", comparator_supply, "0", "vref", "inp", "inn", "clk", "rst_n", "sample", "compare"] \
@@ -177,14 +175,6 @@ xadc {" ".join(nodes[:10])}
 {logic_lines()}"""
 
 
-
-
-
-
-
-
-
-
 def logic_lines():
     """The SAR register in d_cosim, with its bridges to the analog core."""
     outputs = "sample compare " + " ".join(f"dp{bit}" for bit in range(8, -1, -1)) + " " \
@@ -201,8 +191,6 @@ alogic [clk_d rst_n_d q_d qb_d] [{digital}] sar_register
 aout [{digital}] [{outputs}] from_logic
 cwire_q q 0 5f
 cwire_qb qb 0 5f"""
-
-
 
 
 def codes_at(table, times, vdd):
