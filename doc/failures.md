@@ -691,6 +691,15 @@ against 61 CPU-minutes, and the machine's own speed moved as much. The converter
 tt_27C_1v80 took 3.7 minutes beside other work at 20:10 (`signoff sim` on 84781fe, before the
 power split), while the deck of the CI run took 5.5 minutes with only one other run beside it at
 22:45. The device currents that the converter bench now saves for its power split cost 3% of its time (339
-against 328 s for the same deck without them, run side by side). Nothing was cut in this change.
-The bench time is cut next, before any more of the core is drawn.
+against 328 s for the same deck without them, run side by side).
+
+The converter deck's `.tran 0.1n` left ngspice's largest step at the 0.1 ns print step, so it
+took about 58,000 points for 5.2 us. A largest step of 0.5 ns runs the same deck in 189 s
+against 339 s and takes 22,000 points. At the four corners and the three mismatch samples at
+tt_27C_1v80 every code, the line error, offset, gain error and model agreement came out the same
+as in the CI run of 74e76d7. The power moved by at most 0.09 uW (tt_27C_1v80 sample 2, 94.496
+against 94.585 uW), the analog power at ff_125C_1v98 by 0.007 uW (73.540 uW against the 75 uW
+row), the top-plate excess by at most 0.031 mV and the VREF charge by at most 0.0008 pC
+(`signoff sim signoff/adc.toml converter --corner tt_27C_1v80,ss_n40C_1v62,ss_125C_1v62,ff_125C_1v98
+-j 8`, 2026-12-20, against the CI run's own converter figures). The deck now sets that step.
 
