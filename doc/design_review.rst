@@ -248,8 +248,8 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        the banks go three to a gate, and the phase and bank gates keep dlclkp_1 behind one
        clkbuf_2 (steps and figures in the design failures, SAR logic). The logic draws 41.5 uW
        at typical (``python3 -m sundial.logic_power``) and 41.0 uW with the converter's own
-       decisions, and the converter's total is 95.3 uW (clean-clone CI run of 2026-12-20 on
-       74e76d7).
+       decisions, and the converter's total is 95.4 uW (clean-clone CI run of 2026-12-20 on
+       11c3acd).
      - ``converter.power_uw`` at typical with ``logic_power_uw``. ``flow_violations``,
        ``flow_setup_slack``, ``flow_hold_slack`` and ``bank_drive_pulse``.
    * - DR24
@@ -274,7 +274,7 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        difference is 0.99815 to 0.99877 of the input over the corners. The model now multiplies
        the input by that ratio, read from its own hold run (the droop deck just after sampling).
        The codes are equal at all eight levels at three corners and at seven at ff_125C_1v98
-       (clean-clone CI run of 2026-12-20 on 74e76d7).
+       (clean-clone CI runs of 2026-12-20 on 74e76d7 and 11c3acd).
      - ``model_agreement`` (``converter.model_error_lsb``, 0, 0, 0 and 1 LSB) with the level
        table and ``model_sampling_gain`` that the converter bench prints. Known-answer tests of
        the gain's read and of its effect on the codes and the tone (``tests/test_blocks.py``,
@@ -288,7 +288,7 @@ The table keeps each failing case, its severity, the fix and the test or run tha
        splits VDD by block from the drain currents of the transistors on VDD, closing on the
        total within 0.05 uW. With the register at its floor (DR23) the logic is 41.0 uW at
        tt_025C_1v80, 30.7 and 32.8 uW at the two ss Liberty and 53.0 uW at ff_100C_1v95, and a
-       hot fast part draws 126.5 uW (clean-clone CI run of 2026-12-20 on 74e76d7).
+       hot fast part draws 126.5 uW (clean-clone CI run of 2026-12-20 on 11c3acd).
      - The datasheet's table of power by block at every corner, written by
        ``scripts/datasheet_plots.py`` from the sign-off run, and its timing diagram of one frame
        (``scripts/timing_diagram.py``). Known-answer tests of the Liberty choice and of the split.

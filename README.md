@@ -28,7 +28,7 @@ are schematics.
 ## Results
 
 The datasheet (`doc/datasheet.md`) holds every figure at every corner. The main ones below come
-from the clean-clone CI run of 2026-12-20 on commit 74e76d7. Its `signoff/adc.toml` caught its
+from the clean-clone CI run of 2026-12-20 on commit 11c3acd. Its `signoff/adc.toml` caught its
 three planted faults and ended in SIGNOFF OPEN, with every row that failed on the pending list.
 `signoff/comparator.toml` ended in SIGNOFF PASS with its layout fault caught. Worst values are over
 the four locked corners (tt_27C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_125C_1v98) and, for the
@@ -53,7 +53,7 @@ the Python model fed by block runs at the same corner and mismatch sample.
 | Converter with mismatch, three seeds | at most 2 LSB | 0.45 LSB | tt_27C_1v80 | mixed |
 | Converter offset and gain error, untrimmed | reported | -0.11 to -0.06 LSB, 0.49 to 0.74% | all corners | mixed |
 | Model and transistor codes on the eight levels | within 1 LSB | 0 LSB at three corners, 1 LSB at one level of eight | ff_125C_1v98 | model and mixed |
-| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 95.3 uW (54.3 analog, of it 38.5 comparator, 41.0 logic) | tt_27C_1v80 | mixed and routed |
+| Total power at 2 MS/s (analog and routed logic) | at most 150 uW | 95.4 uW (54.4 analog, of it 38.6 comparator, 41.0 logic) | tt_27C_1v80 | mixed and routed |
 | The same at the fast hot corner, logic at ff_100C_1v95 | reported | 126.5 uW (73.5 analog, 53.0 logic) | ff_125C_1v98 | mixed and routed |
 | Analog power at the fast hot corner | at most 75 uW | 73.5 uW | ff_125C_1v98 | mixed |
 | Model DNL, worst of 100 draws, three seeds | at most 0.8 LSB | 1.25 LSB, missed | tt_27C_1v80, seed 3 | model |

@@ -93,7 +93,7 @@ also holds the drawn cells as extracted. The worst value over each row's common 
 mismatch samples is given at each corner.
 
 <!-- figures: begin -->
-Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 74e76d7. Each corner's figure is the worst over its common modes and samples.
+Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 11c3acd. Each corner's figure is the worst over its common modes and samples.
 
 | Figure | Unit | Limit | tt_27C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | Verdict | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on 
 | untrimmed offset of the fitted line, reported (`converter.offset_lsb`) | LSB | reported, stretch | -0.1094 | -0.0629 | -0.0629 | -0.0666 | reported | schematic, comparator extracted |
 | untrimmed gain error of the fitted line, reported (`converter.gain_error_pct`) | % | reported, stretch | 0.5771 | 0.4869 | 0.4869 | 0.737 | reported | schematic, comparator extracted |
 | largest difference between model and transistor codes on the eight DC levels (`converter.model_error_lsb`) | LSB | at most 1 | 0 | 0 | 0 | 1 | met | schematic, comparator extracted |
-| supply and reference power on transistors plus logic power from the routed netlist (`converter.power_uw`) | uW | at most 150 | 95.32 | - | - | - | met | schematic, comparator extracted |
+| supply and reference power on transistors plus logic power from the routed netlist (`converter.power_uw`) | uW | at most 150 | 95.39 | - | - | - | met | schematic, comparator extracted |
 | largest DNL over the model's mismatch draws (`model.dnl_lsb`) | LSB | at most 0.8 (each of 3 samples) | 1.245 | 1.214 | 1.178 | 1.118 | missed | model |
 | largest INL over the model's mismatch draws (`model.inl_lsb`) | LSB | at most 1 (each of 3 samples) | 1.169 | 1.147 | 1.084 | 1.016 | missed | model |
 | lowest SNDR over the model's mismatch draws, full-scale input near Nyquist at -0.5 dBFS of the nominal range (1.416 V differential peak) (`model.sndr_db`) | dB | at least 56 (each of 3 samples) | 60.26 | 59.68 | 59.83 | 59.21 | met | model |
@@ -120,8 +120,8 @@ Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on 
 | THD of the held differential values of both samplers on their loads, coherent -0.5 dBFS tone near Nyquist through 200 ohm, frame timing (`sampler_linearity.thd_dbc`) | dBc | at most -70 | -92.38 | -71.39 | -77.48 | -79.64 | met | schematic, comparator extracted |
 | largest voltage across any two terminals of any switch device, over the corner's VDD, alternating full-scale inputs (`sampler.stress_ratio`) |  | at most 1.05 | 1.036 | 1.04 | 1.034 | 1.038 | met | schematic, comparator extracted |
 | differential hold droop 300 ns after sampling, 1.5 V and 0 V inputs, top plates stepped as in a conversion (`sampler.droop_mv`) | mV | at most 0.15 | - | - | - | 0.008856 | met | schematic, comparator extracted |
-| peak of either top plate while the arrays return to VREF and the input is tracked, above the higher of the old and new input (`converter.top_plate_excess_mv`) | mV | at most 10 | 3.935 | 3.934 | 3.068 | 5.271 | met | schematic, comparator extracted |
-| analog power from VDD and VREF at 2 MS/s, averaged over the converter bench's conversions (`converter.analog_power_uw`) | uW | at most 75 | - | - | - | 73.53 | met | schematic, comparator extracted |
+| peak of either top plate while the arrays return to VREF and the input is tracked, above the higher of the old and new input (`converter.top_plate_excess_mv`) | mV | at most 10 | 3.925 | 3.934 | 3.077 | 5.302 | met | schematic, comparator extracted |
+| analog power from VDD and VREF at 2 MS/s, averaged over the converter bench's conversions (`converter.analog_power_uw`) | uW | at most 75 | - | - | - | 73.54 | met | schematic, comparator extracted |
 | top-plate error at the comparator's clock edge after the MSB bank falls through its own buffer chain (`cdac_settling.error_mv`) | mV | at most 0.15 | - | 0.002211 | 0.002565 | - | met | schematic, comparator extracted |
 | largest voltage across two terminals of any comparator device (gate, drain, source and well), over the corner's VDD, through two decisions and their resets, loaded by the SR latch (`comparator_delay.stress_ratio`) |  | at most 1.05 | 1.026 | 1.035 | 1.025 | 1.022 | met | extracted |
 | larger of the capacitance differences between DIP and DIN and between LP and LN, from the noise bench's AC run on the drawn comparator (`comparator_noise.cap_imbalance_ff`) | fF | at most 0.25 | 0.0761 | 0.0842 | 0.059 | 0.058 | met | extracted |
@@ -136,8 +136,8 @@ Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on 
 ## Power
 
 In the sign-off run named above the table of figures, at tt_27C_1v80 and 2 MS/s the converter
-draws 95.3 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
-transistors with the drawn cells extracted, is 54.3 uW (VDD 41.8 uW, VREF 12.5 uW), averaged
+draws 95.4 uW, against the specification's 150 uW. The analog part, from VDD and VREF on
+transistors with the drawn cells extracted, is 54.4 uW (VDD 41.8 uW, VREF 12.5 uW), averaged
 over the converter bench's eight conversions. The logic's part is 41.0 uW, from the routed
 netlist simulated at gate level with the same conversions' decisions and OpenSTA's power with
 the flow's parasitics. A hot fast part (ff_125C_1v98) draws 126.5 uW, of which 53.0 uW is
@@ -153,13 +153,13 @@ process, then nearest temperature, then nearest voltage), whose name the bench p
 activity comes from the typical delay file at every corner, because the flow writes no other.
 
 <!-- power: begin -->
-Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 74e76d7. Each figure is averaged over the converter bench's eight conversions at 2 MS/s.
+Made by scripts/datasheet_plots.py from the clean-clone CI run of 2026-12-20 on commit 11c3acd. Each figure is averaged over the converter bench's eight conversions at 2 MS/s.
 
 | Corner | Comparator, latch, gate (uW) | Samplers and clamp (uW) | Bank drivers (uW) | VREF (uW) | Logic (uW) | Logic Liberty | Total (uW) |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 38.5 | 2.0 | 1.3 | 12.5 | 41.0 | sky130_fd_sc_hd__tt_025C_1v80 | 95.3 |
+| tt_27C_1v80 | 38.6 | 2.0 | 1.3 | 12.5 | 41.0 | sky130_fd_sc_hd__tt_025C_1v80 | 95.4 |
 | ss_n40C_1v62 | 30.1 | 1.7 | 1.0 | 15.0 | 30.7 | sky130_fd_sc_hd__ss_n40C_1v60 | 78.6 |
-| ss_125C_1v62 | 33.2 | 1.8 | 1.1 | 15.0 | 32.8 | sky130_fd_sc_hd__ss_100C_1v60 | 83.8 |
+| ss_125C_1v62 | 33.1 | 1.8 | 1.1 | 15.0 | 32.8 | sky130_fd_sc_hd__ss_100C_1v60 | 83.8 |
 | ff_125C_1v98 | 58.5 | 2.8 | 1.8 | 10.5 | 53.0 | sky130_fd_sc_hd__ff_100C_1v95 | 126.5 |
 <!-- power: end -->
 

@@ -701,5 +701,9 @@ as in the CI run of 74e76d7. The power moved by at most 0.09 uW (tt_27C_1v80 sam
 against 94.585 uW), the analog power at ff_125C_1v98 by 0.007 uW (73.540 uW against the 75 uW
 row), the top-plate excess by at most 0.031 mV and the VREF charge by at most 0.0008 pC
 (`signoff sim signoff/adc.toml converter --corner tt_27C_1v80,ss_n40C_1v62,ss_125C_1v62,ff_125C_1v98
--j 8`, 2026-12-20, against the CI run's own converter figures). The deck now sets that step.
+-j 8`, 2026-12-20, against the CI run's own converter figures). The deck now sets that step. The clean-clone CI of
+11c3acd then took 29.5 minutes and 186 CPU-minutes (the converter runs 38 against 69), under the
+30 minutes and still 6 CPU-minutes over the aim. The offset bench's 120 runs (38) and the model's
+runs (24) are where time is cut next. The start-up bench keeps its 0.1 ns step, because it reads
+peaks of the stress across devices that a longer step could pass over.
 
